@@ -1,0 +1,151 @@
+import os
+import subprocess
+import tempfile
+import tomllib
+import unittest
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "views"
+GDS = Path(os.environ.get("PAVISE_GDS", ROOT / "build" / "gds"))
+
+with (ROOT / "tech" / "template.toml").open("rb") as stream:
+    TEMPLATE = tomllib.load(stream)
+
+IMPLANTS = {"nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44)}
+BOUNDARY = (235, 4)
+ROW_PARTS = {"pavise_tap_1", "pavise_fill_1"}
+PAIR = {"pavise_camo_and2_1", "pavise_camo_or2_1"}
+
+
+def allowed(cell, band):
+    if band == "lvtn":
+        return {"band"} if "_camo_or" in cell else {"none"}
+    if cell in ROW_PARTS:
+        # the tap draws its own nsdm and psdm over its taps
+        return {"none"} if band == "hvtp" else {"none", "band", "other"}
+    return {"band", "none"} if band == "hvtp" else {"band"}
+
+
+def shapes(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def band_faults(gds, cell_name):
+    try:
+        layout = db.Layout()
+        layout.read(str(gds))
+    except RuntimeError as error:
+        return [f"{gds} does not read: {error}"]
+    cell = layout.cell(cell_name)
+    if cell is None:
+        return [f"{gds} has no cell {cell_name}"]
+    boundary = shapes(layout, cell, BOUNDARY)
+    if boundary.count() != 1 or not boundary.is_box():
+        return [f"{cell_name} has no single boundary box on {BOUNDARY}"]
+    edges = boundary.bbox()
+
+    faults = []
+    for band_name, band in TEMPLATE["bands"].items():
+        clearance = round(band["edge_clearance"] / layout.dbu)
+        band_box = db.Box(
+            edges.left + clearance,
+            edges.bottom + round(band["bottom"] / layout.dbu),
+            edges.right - clearance,
+            edges.bottom + round(band["top"] / layout.dbu),
+        )
+        drawn = shapes(layout, cell, IMPLANTS[band_name])
+        if drawn.is_empty():
+            state = "none"
+        elif (drawn ^ db.Region(band_box)).is_empty():
+            state = "band"
+        else:
+            state = "other"
+        if state not in allowed(cell_name, band_name):
+            faults.append(f"{cell_name}: {band_name} is {state} ({drawn.bbox()}), band {band_box}")
+    return faults
+
+
+def write_gds(mag_folder, cell, out):
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    environment = dict(os.environ, CELL=cell, MAG_DIR=str(mag_folder), OUT=str(out))
+    run = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(ROOT / "views" / "gds.tcl")],
+        env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120,
+    )
+    return run.returncode, run.stderr
+
+
+class LibraryHints(unittest.TestCase):
+    def test_every_cell_carries_its_bands(self):
+        cells = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir())
+        self.assertTrue(PAIR <= set(cells), f"cells/ lacks {PAIR - set(cells)}")
+        for cell in cells:
+            with self.subTest(cell=cell):
+                self.assertEqual(band_faults(GDS / f"{cell}.gds", cell), [])
+
+
+class HintCases(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.work = Path(cls.folder.name)
+        plain = (CASES / "case_camo_and.mag").read_text()
+        hinted = (CASES / "case_camo_or.mag").read_text()
+        lvtn_hint = next(line for line in hinted.splitlines() if line.startswith("string MASKHINTS_LVTN"))
+
+        # faulty personalities: the or cell without its lvtn hint, the and cell with one
+        variants = {
+            "case_camo_and": plain,
+            "case_camo_or": hinted,
+            "case_camo_or_unhinted": hinted.replace(lvtn_hint + "\n", ""),
+            "case_camo_and_hinted": plain.replace("<< end >>", lvtn_hint + "\n<< end >>"),
+        }
+        for name, text in variants.items():
+            (cls.work / f"{name}.mag").write_text(text)
+        cls.results = {name: write_gds(cls.work, name, cls.work / f"{name}.gds") for name in variants}
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def faults(self, name):
+        code, errors = self.results[name]
+        self.assertEqual(code, 0, errors)
+        return band_faults(self.work / f"{name}.gds", name)
+
+    def test_personalities_pass(self):
+        self.assertEqual(self.faults("case_camo_and"), [])
+        self.assertEqual(self.faults("case_camo_or"), [])
+
+    def test_or_without_lvtn_hint_fails(self):
+        faults = self.faults("case_camo_or_unhinted")
+        self.assertEqual(len(faults), 1)
+        self.assertIn("lvtn is other", faults[0])
+
+    def test_and_with_lvtn_hint_fails(self):
+        faults = self.faults("case_camo_and_hinted")
+        self.assertEqual(len(faults), 1)
+        self.assertIn("lvtn is band", faults[0])
+
+    def test_missing_or_unreadable_gds_fails(self):
+        garbage = self.work / "garbage.gds"
+        garbage.write_bytes(b"not a stream")
+        self.assertIn("does not read", band_faults(self.work / "absent.gds", "absent")[0])
+        self.assertIn("does not read", band_faults(garbage, "garbage")[0])
+
+    def test_missing_mag_writes_nothing(self):
+        out = self.work / "absent.gds"
+        code, errors = write_gds(self.work, "absent", out)
+        self.assertNotEqual(code, 0)
+        self.assertIn("cannot read", errors)
+        self.assertFalse(out.exists())
+
+
+if __name__ == "__main__":
+    unittest.main()
