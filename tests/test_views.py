@@ -10,6 +10,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "views"
 GDS = Path(os.environ.get("PAVISE_GDS", ROOT / "build" / "gds"))
+PAVISE = Path(os.environ.get("PAVISE", ROOT / "build" / "generator" / "pavise"))
 
 with (ROOT / "tech" / "template.toml").open("rb") as stream:
     TEMPLATE = tomllib.load(stream)
@@ -20,13 +21,14 @@ ROW_PARTS = {"pavise_tap_1", "pavise_fill_1"}
 PAIR = {"pavise_camo_and2_1", "pavise_camo_or2_1"}
 
 
+# lvtn and hvtp cover only their gates, so they lie inside the band rather than fill it
 def allowed(cell, band):
     if band == "lvtn":
-        return {"band"} if "_camo_or" in cell else {"none"}
+        return {"inside"} if "_camo_or" in cell else {"none"}
     if cell in ROW_PARTS:
         # the tap draws its own nsdm and psdm over its taps
         return {"none"} if band == "hvtp" else {"none", "band", "other"}
-    return {"band", "none"} if band == "hvtp" else {"band"}
+    return {"inside", "none"} if band == "hvtp" else {"band"}
 
 
 def shapes(layout, cell, layer):
@@ -64,6 +66,11 @@ def band_faults(gds, cell_name):
             state = "none"
         elif (drawn ^ db.Region(band_box)).is_empty():
             state = "band"
+        elif (drawn - db.Region(band_box)).is_empty() and all(
+            polygon.bbox().bottom == band_box.bottom and polygon.bbox().top == band_box.top
+            for polygon in drawn.each()
+        ):
+            state = "inside"
         else:
             state = "other"
         if state not in allowed(cell_name, band_name):
@@ -83,7 +90,8 @@ def write_gds(mag_folder, cell, out):
 
 class LibraryHints(unittest.TestCase):
     def test_every_cell_carries_its_bands(self):
-        cells = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir())
+        with (ROOT / "signoff" / "pavise.toml").open("rb") as stream:
+            cells = sorted(tomllib.load(stream)["library"]["cells"])
         self.assertTrue(PAIR <= set(cells), f"cells/ lacks {PAIR - set(cells)}")
         for cell in cells:
             with self.subTest(cell=cell):
@@ -95,8 +103,15 @@ class HintCases(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
         cls.work = Path(cls.folder.name)
-        plain = (CASES / "case_camo_and.mag").read_text()
-        hinted = (CASES / "case_camo_or.mag").read_text()
+        generated = subprocess.run(
+            [str(PAVISE), "--template", str(ROOT / "tech" / "template.toml"), "--out", str(cls.work),
+             str(CASES / "case_camo.stick")],
+            capture_output=True, text=True, timeout=60,
+        )
+        if generated.returncode != 0:
+            raise RuntimeError(f"pavise failed on case_camo.stick: {generated.stderr}")
+        plain = (cls.work / "case_camo_and.mag").read_text()
+        hinted = (cls.work / "case_camo_or.mag").read_text()
         lvtn_hint = next(line for line in hinted.splitlines() if line.startswith("string MASKHINTS_LVTN"))
 
         # faulty personalities: the or cell without its lvtn hint, the and cell with one
@@ -131,7 +146,7 @@ class HintCases(unittest.TestCase):
     def test_and_with_lvtn_hint_fails(self):
         faults = self.faults("case_camo_and_hinted")
         self.assertEqual(len(faults), 1)
-        self.assertIn("lvtn is band", faults[0])
+        self.assertIn("lvtn is inside", faults[0])
 
     def test_missing_or_unreadable_gds_fails(self):
         garbage = self.work / "garbage.gds"

@@ -72,7 +72,7 @@ private:
     Coord rule(const char* name) const { return tech_.rule(name); }
     std::string rule_name(const char* name) const { return tech_.rules.at(name).name; }
     [[noreturn]] void fail(const std::string& message) const {
-        throw LayoutError(stick_.path + ": " + message);
+        throw LayoutError(message);
     }
 
     Coord gate_x(int column) const { return tech_.site_width * column; }

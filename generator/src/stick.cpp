@@ -120,9 +120,14 @@ Stick load_stick(const std::string& path, const Template& tech) {
     bool has_camo = false;
     for (const Device& device : stick.devices) has_camo |= device.vth == "camo";
     if (!has_camo && stick.personalities.size() > 1) {
-        top.fail("several personalities but no camo device to tell them apart");
+        throw InputError(path, personalities[1].line(), "personality: several personalities but no camo device to tell them apart");
     }
 
+    if (stick.sites > 0) {
+        for (const Tap& tap : stick.taps) {
+            if (tap.track >= stick.sites) throw InputError(path, tap.line, "tap.track: outside the cell");
+        }
+    }
     int needed = 0;
     for (const Device& device : stick.devices) needed = std::max(needed, device.column + 2);
     for (const Tap& tap : stick.taps) needed = std::max(needed, tap.track + 1);
@@ -131,9 +136,6 @@ Stick load_stick(const std::string& path, const Template& tech) {
         stick.sites = needed;
     } else if (stick.sites < needed) {
         cell.fail_at("sites", "expected at least " + std::to_string(needed) + " sites for the columns used");
-    }
-    for (const Tap& tap : stick.taps) {
-        if (tap.track >= stick.sites) throw InputError(path, tap.line, "tap.track: outside the cell");
     }
     return stick;
 }
