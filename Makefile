@@ -17,7 +17,7 @@ stage = @start=$$(date +%s.%N); $(2) || exit 1; \
 
 LEF = $(CELLS:%=build/lef/%.lef) build/lef/pavise_site.lef
 
-.PHONY: all test unit generator layout views bands extract signoff lef bench-generator sizing clean
+.PHONY: all test unit generator layout views bands extract signoff lef router bench-generator sizing clean
 .DELETE_ON_ERROR:
 
 all:
@@ -68,11 +68,14 @@ signoff: views bands extract
 # unit tests, then the whole build
 unit: $(PAVISE)
 	ctest --test-dir build/generator --output-on-failure -j $(JOBS)
-	$(PYTHON_EXE) -m unittest tests.test_views.HintCases
+	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check
 
 test:
 	$(call stage,unit,$(MAKE) --no-print-directory unit)
 	$(MAKE) --no-print-directory all
+
+router: $(PAVISE)
+	python3 checks/router.py tests/cases/router
 
 bench-generator: $(PAVISE)
 	@mkdir -p build/bench-generator
