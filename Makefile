@@ -27,8 +27,10 @@ all:
 # generator
 generator: $(PAVISE)
 
+# a build folder copied from another checkout keeps that checkout's paths, so start afresh there
 $(PAVISE): generator/CMakeLists.txt $(wildcard generator/src/*.cpp generator/src/*.hpp generator/tests/*.cpp)
-	cmake -S generator -B build/generator -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake -S generator -B build/generator -DCMAKE_BUILD_TYPE=Release >/dev/null 2>&1 || \
+		{ rm -rf build/generator && cmake -S generator -B build/generator -DCMAKE_BUILD_TYPE=Release >/dev/null; }
 	cmake --build build/generator -j $(JOBS)
 
 # layout: every personality of every stick
@@ -57,7 +59,7 @@ lef: $(LEF)
 	cp $(LEF) lef/
 
 bands: $(GDS)
-	PAVISE_GDS=build/gds $(PYTHON_EXE) -m unittest tests.test_views.LibraryHints
+	PAVISE_GDS=build/gds $(PYTHON_EXE) -m unittest tests.test_views.LibraryHints tests.test_views.PairHints
 
 extract: $(GDS) $(LEF)
 	signoff extract signoff/pavise.toml

@@ -21,10 +21,11 @@ ROW_PARTS = {"pavise_tap_1", "pavise_fill_1"}
 PAIR = {"pavise_camo_and2_1", "pavise_camo_or2_1"}
 
 
-# lvtn and hvtp cover only their gates, so they lie inside the band rather than fill it
+# lvtn and hvtp cover only their gates, so they lie inside the band rather than fill it;
+# the and personality may carry lvtn over low-Vth devices that are not camouflaged
 def allowed(cell, band):
     if band == "lvtn":
-        return {"inside"} if "_camo_or" in cell else {"none"}
+        return {"inside"} if "_camo_or" in cell else {"none", "inside"}
     if cell in ROW_PARTS:
         # the tap draws its own nsdm and psdm over its taps
         return {"none"} if band == "hvtp" else {"none", "band", "other"}
@@ -98,6 +99,35 @@ class LibraryHints(unittest.TestCase):
                 self.assertEqual(band_faults(GDS / f"{cell}.gds", cell), [])
 
 
+def lvtn(gds, cell_name):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return shapes(layout, layout.cell(cell_name), IMPLANTS["lvtn"])
+
+
+# the or personality carries all the lvtn of the and one, and more
+def pair_faults(and_gds, and_cell, or_gds, or_cell):
+    try:
+        plain = lvtn(and_gds, and_cell)
+        hinted = lvtn(or_gds, or_cell)
+    except (RuntimeError, AttributeError) as error:
+        return [f"{and_gds} or {or_gds} does not read: {error}"]
+    faults = []
+    if not (plain - hinted).is_empty():
+        faults.append(f"{and_cell} has lvtn where {or_cell} has none")
+    if (hinted - plain).is_empty():
+        faults.append(f"{or_cell} adds no lvtn to {and_cell}")
+    return faults
+
+
+class PairHints(unittest.TestCase):
+    def test_or_personality_adds_lvtn(self):
+        for and_cell in sorted(cell for cell in PAIR if "_camo_and" in cell):
+            or_cell = and_cell.replace("_camo_and", "_camo_or")
+            with self.subTest(cell=and_cell):
+                self.assertEqual(pair_faults(GDS / f"{and_cell}.gds", and_cell, GDS / f"{or_cell}.gds", or_cell), [])
+
+
 class HintCases(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -134,9 +164,15 @@ class HintCases(unittest.TestCase):
         self.assertEqual(code, 0, errors)
         return band_faults(self.work / f"{name}.gds", name)
 
+    def pair(self, and_name, or_name):
+        for name in (and_name, or_name):
+            self.assertEqual(self.results[name][0], 0, self.results[name][1])
+        return pair_faults(self.work / f"{and_name}.gds", and_name, self.work / f"{or_name}.gds", or_name)
+
     def test_personalities_pass(self):
         self.assertEqual(self.faults("case_camo_and"), [])
         self.assertEqual(self.faults("case_camo_or"), [])
+        self.assertEqual(self.pair("case_camo_and", "case_camo_or"), [])
 
     def test_or_without_lvtn_hint_fails(self):
         faults = self.faults("case_camo_or_unhinted")
@@ -144,9 +180,8 @@ class HintCases(unittest.TestCase):
         self.assertIn("lvtn is other", faults[0])
 
     def test_and_with_lvtn_hint_fails(self):
-        faults = self.faults("case_camo_and_hinted")
-        self.assertEqual(len(faults), 1)
-        self.assertIn("lvtn is inside", faults[0])
+        faults = self.pair("case_camo_and_hinted", "case_camo_or")
+        self.assertEqual(faults, ["case_camo_or adds no lvtn to case_camo_and_hinted"])
 
     def test_missing_or_unreadable_gds_fails(self):
         garbage = self.work / "garbage.gds"

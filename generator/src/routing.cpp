@@ -118,6 +118,68 @@ void check_areas(const Cell& cell, const std::string& type, const std::string& r
     }
 }
 
+std::vector<Node> terminal_nodes(const Cell& cell, const Grid& grid, int terminal, int layer) {
+    std::vector<Node> nodes;
+    for (const Conductor& conductor : cell.conductors) {
+        if (conductor.terminal != terminal || conductor.layer != layer) continue;
+        for (int x = 0; x < grid.columns(); ++x) {
+            for (int y = 0; y < grid.rows(); ++y) {
+                Node node{layer, x, y};
+                if (grid.node_owner(node) != conductor.net || !joined(envelope(*cell.tech, node), conductor.rect)) continue;
+                if (std::find(nodes.begin(), nodes.end(), node) == nodes.end()) nodes.push_back(node);
+            }
+        }
+    }
+    return nodes;
+}
+
+// a terminal walled in on li1 keeps the met1 and via above one of its nodes;
+// otherwise wires of other nets passing over it shut it in for good
+void reserve_access(const Cell& cell, Grid& grid) {
+    std::map<int, int> nets;
+    for (const Conductor& conductor : cell.conductors) {
+        if (conductor.terminal >= 0 && conductor.layer == li1) nets[conductor.terminal] = conductor.net;
+    }
+    for (const auto& [terminal, net] : nets) {
+        std::vector<Node> nodes = terminal_nodes(cell, grid, terminal, li1);
+        bool escapes = false;
+        for (const Node& node : nodes) {
+            const Node steps[] = {{li1, node.x + 1, node.y}, {li1, node.x - 1, node.y},
+                                  {li1, node.x, node.y + 1}, {li1, node.x, node.y - 1}};
+            for (const Node& next : steps) {
+                if (!grid.inside(next) || std::find(nodes.begin(), nodes.end(), next) != nodes.end()) continue;
+                int owner = grid.node_owner(next);
+                if (owner != free_site && owner != net) continue;
+                Node lower = (next.x < node.x || next.y < node.y) ? next : node;
+                int edge = next.y == node.y ? grid.right_edge_owner(lower) : grid.up_edge_owner(lower);
+                escapes |= edge == free_site || edge == net;
+            }
+        }
+        if (escapes) continue;
+
+        auto usable = [&](int owner) { return owner == free_site || owner == net; };
+        auto foreign_via = [&](int x, int y) {
+            int owner = grid.via_owner(x, y);
+            return owner >= 0 && owner != net;
+        };
+        const Node* best = nullptr;
+        for (const Node& node : nodes) {
+            if (!usable(grid.via_owner(node.x, node.y)) || !usable(grid.node_owner(Node{met1, node.x, node.y}))) continue;
+            auto rank = [&](const Node& candidate) {
+                bool crowded = foreign_via(candidate.x, candidate.y + 1) || foreign_via(candidate.x, candidate.y - 1);
+                return std::make_tuple(crowded, std::abs(candidate.y - grid.rows() / 2), candidate.x);
+            };
+            if (!best || rank(node) < rank(*best)) best = &node;
+        }
+        if (!best) throw LayoutError("unroutable net " + cell.nets[net] + ": a terminal is walled in on li1 and met1");
+        grid.set_node_owner(Node{met1, best->x, best->y}, net);
+        grid.set_via_owner(best->x, best->y, net);
+        for (int y : {best->y - 1, best->y + 1}) {
+            if (y >= 0 && y < grid.rows() && grid.via_owner(best->x, y) == free_site) grid.set_via_owner(best->x, y, blocked_site);
+        }
+    }
+}
+
 }  // namespace
 
 Grid build_grid(const Cell& cell) {
@@ -150,25 +212,19 @@ Grid build_grid(const Cell& cell) {
             grid.set_via_owner(x, y, owner);
         }
     }
+    reserve_access(cell, grid);
     return grid;
 }
 
 std::vector<NetRequest> build_requests(const Cell& cell, const Grid& grid) {
-    const Template& tech = *cell.tech;
     std::map<int, Terminal> terminals;
     std::map<int, int> terminal_net;
     for (const Conductor& conductor : cell.conductors) {
+        if (conductor.terminal < 0 || terminal_net.count(conductor.terminal)) continue;
         terminal_net[conductor.terminal] = conductor.net;
         Terminal& terminal = terminals[conductor.terminal];
-        for (int x = 0; x < grid.columns(); ++x) {
-            for (int y = 0; y < grid.rows(); ++y) {
-                Node node{conductor.layer, x, y};
-                if (grid.node_owner(node) != conductor.net) continue;
-                if (!joined(envelope(tech, node), conductor.rect)) continue;
-                if (std::find(terminal.nodes.begin(), terminal.nodes.end(), node) == terminal.nodes.end()) {
-                    terminal.nodes.push_back(node);
-                }
-            }
+        for (int layer : {li1, met1}) {
+            for (const Node& node : terminal_nodes(cell, grid, conductor.terminal, layer)) terminal.nodes.push_back(node);
         }
     }
 
@@ -176,7 +232,7 @@ std::vector<NetRequest> build_requests(const Cell& cell, const Grid& grid) {
     for (const auto& [id, terminal] : terminals) {
         int net = terminal_net[id];
         if (terminal.nodes.empty()) {
-            throw LayoutError("net " + cell.nets[net] + " is unroutable: one of its shapes has no free grid node");
+            throw LayoutError("unroutable net " + cell.nets[net] + ": one of its shapes has no free grid node");
         }
         NetRequest& request = requests[net];
         request.id = net;

@@ -20,6 +20,7 @@ using Catch::Matchers::ContainsSubstring;
 namespace {
 
 const std::string camo_stick = "cells/pavise_camo2_1/pavise_camo2_1.stick";
+const std::string plain_camo_stick = "tests/cases/generator/camo-pair.stick";
 
 struct Drawn {
     explicit Drawn(const std::string& path)
@@ -80,38 +81,54 @@ const Personality& personality_with(const Stick& stick, const std::string& camo)
 
 }  // namespace
 
-TEST_CASE("the two personalities differ only in nfet against nfetlvt and the LVTN hint", "[writer]")
+TEST_CASE("the two personalities differ only in the camouflaged channels and the LVTN hint", "[writer]")
 {
     const Drawn drawn(camo_stick);
     Mag and_mag = read_mag(write_mag(drawn.cell, personality_with(drawn.stick, "svt")));
     Mag or_mag = read_mag(write_mag(drawn.cell, personality_with(drawn.stick, "lvt")));
 
-    const long camo_devices = std::count_if(drawn.stick.devices.begin(), drawn.stick.devices.end(),
-                                            [](const Device& device) { return device.vth == "camo"; });
-    CHECK(or_mag.paint["nfetlvt"].size() == static_cast<std::size_t>(camo_devices));
+    std::vector<std::string> camo_channels;
+    for (const Channel& channel : drawn.cell.channels) {
+        if (channel.device->vth != "camo")
+            continue;
+        const Rect& rect = channel.rect;
+        camo_channels.push_back("rect " + std::to_string(rect.x1) + " " + std::to_string(rect.y1) + " " +
+                                std::to_string(rect.x2) + " " + std::to_string(rect.y2));
+    }
+    REQUIRE_FALSE(camo_channels.empty());
+    for (const std::string& channel : camo_channels) {
+        auto has = [&](Mag& mag, const char* type) {
+            return std::count(mag.paint[type].begin(), mag.paint[type].end(), channel) == 1;
+        };
+        CHECK(has(and_mag, "nfet"));
+        CHECK(has(or_mag, "nfetlvt"));
+    }
 
-    std::vector<std::string> and_channels = and_mag.paint["nfet"];
-    std::vector<std::string> or_channels = or_mag.paint["nfet"];
-    or_channels.insert(or_channels.end(), or_mag.paint["nfetlvt"].begin(), or_mag.paint["nfetlvt"].end());
-    std::sort(and_channels.begin(), and_channels.end());
-    std::sort(or_channels.begin(), or_channels.end());
-    CHECK(and_channels == or_channels);
-
+    // the rest of the channels, and all other paint, stay put
     for (Mag* mag : {&and_mag, &or_mag}) {
-        mag->paint.erase("nfet");
-        mag->paint.erase("nfetlvt");
+        for (const char* type : {"nfet", "nfetlvt"}) {
+            auto& lines = mag->paint[type];
+            for (const std::string& channel : camo_channels)
+                lines.erase(std::remove(lines.begin(), lines.end(), channel), lines.end());
+        }
     }
     CHECK(and_mag.paint == or_mag.paint);
 
     auto lvtn = [](const std::string& line) { return line.rfind("string MASKHINTS_LVTN ", 0) == 0; };
-    CHECK(std::count_if(or_mag.other.begin(), or_mag.other.end(), lvtn) == 1);
-    or_mag.other.erase(std::remove_if(or_mag.other.begin(), or_mag.other.end(), lvtn), or_mag.other.end());
+    auto hint = [&](const Mag& mag) {
+        auto found = std::find_if(mag.other.begin(), mag.other.end(), lvtn);
+        return found == mag.other.end() ? std::string() : *found;
+    };
+    CHECK(hint(and_mag) != hint(or_mag));
+    CHECK_FALSE(hint(or_mag).empty());
+    for (Mag* mag : {&and_mag, &or_mag})
+        mag->other.erase(std::remove_if(mag->other.begin(), mag->other.end(), lvtn), mag->other.end());
     CHECK(and_mag.other == or_mag.other);
 }
 
-TEST_CASE("the AND personality has no LVTN at all", "[writer]")
+TEST_CASE("an AND personality without low-Vth devices has no LVTN at all", "[writer]")
 {
-    const Drawn drawn(camo_stick);
+    const Drawn drawn(plain_camo_stick);
     const std::string text = write_mag(drawn.cell, personality_with(drawn.stick, "svt"));
 
     CHECK_THAT(text, !ContainsSubstring("LVTN") && !ContainsSubstring("nfetlvt"));

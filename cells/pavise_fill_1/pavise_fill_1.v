@@ -1,0 +1,16 @@
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module pavise_fill_1 (
+`ifdef USE_POWER_PINS
+    input wire VGND,
+    input wire VNB,
+    input wire VPB,
+    input wire VPWR
+`endif
+);
+endmodule
+`endcelldefine
+
+`default_nettype wire

@@ -31,6 +31,7 @@ The template (`tech/template.toml`) fixes the row of 15 tracks of 0.34 um, the s
 | command | what it does |
 |---|---|
 | `make bench-generator` | draws every cell and prints the time each took |
+| `make router` | prints the router's completion over its own cases in `tests/cases/router/` and lists each case that did not route |
 | `make lef` | copies rebuilt LEF into `lef/` after a layout change |
 | `make sizing` | reruns the sizing table of the camouflaged pair at five corners |
 
