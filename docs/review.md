@@ -11,7 +11,7 @@ The design review of the plan raised thirteen findings. Each is answered by a te
 | R5, falling domino inputs never timed | domino setup and hold in Liberty, both races in the block's STA | no, Liberty and block |
 | R6, faults that nothing catches | router part: the ctest case "rip-up is needed to complete" and the fault router_without_rip_up; model part: `make cell-sim` | router yes, model no |
 | R7, crowbar current in precharge | circuit part: the clocked header (three nfet_01v8_lvt in parallel, the same in both personalities); precharge current as a Liberty leakage state | circuit yes, Liberty no |
-| R8, grid against sites | the template's 0.46 um by 0.34 um grid; pins labelled on li1 at a grid node, checked by the ctest case "the camo cell routes and labels every logic port on a grid node" and by signoff's lef check | yes |
+| R8, grid against sites | the template's grid of site tracks by horizontal tracks; pins labelled on li1 at a grid node, checked by the ctest case "the camo cell routes and labels every logic port on a grid node" and by signoff's lef check | yes |
 | R9, characterisation run count | whole tables in one ngspice process | no, Liberty |
 | R10, row cells against junctions | one filler width; four row cells now, and signoff laid 36 side-by-side junctions in 10 rows (`make`, 2026-12-20) | yes |
 | R11, implant bands never reach the GDS | bands written as Magic mask hints; `tests/test_views.py` checks each band in the GDS Magic writes (LibraryHints), that the OR personality adds lvtn to the AND one (PairHints), and both on planted cases (HintCases) | yes |
