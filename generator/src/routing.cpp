@@ -288,22 +288,10 @@ void route_cell(Cell& cell) {
     check_areas(cell, "metal1", "met1_area");
     check_areas(cell, "locali", "li_area");
 
-    for (const NetRequest& request : requests) {
-        for (const Terminal& terminal : request.terminals) {
-            for (const Node& node : terminal.nodes) {
-                if (node.layer == li1) local_nodes[request.id].insert({node.x, node.y});
-            }
-        }
-    }
     for (const Conductor& conductor : cell.conductors) {
         if (conductor.layer != li1 || conductor.terminal < 0) continue;
-        for (int x = 0; x < grid.columns(); ++x) {
-            for (int y = 0; y < grid.rows(); ++y) {
-                Node node{li1, x, y};
-                if (grid.node_owner(node) == conductor.net && joined(envelope(tech, node), conductor.rect)) {
-                    local_nodes[conductor.net].insert({x, y});
-                }
-            }
+        for (const Node& node : terminal_nodes(cell, grid, conductor.terminal, li1)) {
+            local_nodes[conductor.net].insert({node.x, node.y});
         }
     }
 
