@@ -186,13 +186,6 @@ private:
         return false;
     }
 
-    bool low_vth_anywhere(const Device& device) const {
-        for (const Personality& personality : stick_.personalities) {
-            if (channel_type(device, personality) == "nfetlvt") return true;
-        }
-        return false;
-    }
-
     bool threshold_mismatch(const Device& a, const Device& b) const {
         for (const Personality& personality : stick_.personalities) {
             if (channel_type(a, personality) != channel_type(b, personality)) return true;

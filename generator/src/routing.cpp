@@ -94,8 +94,8 @@ long long union_area(const std::vector<Rect>& rects) {
 void check_areas(const Cell& cell, const std::string& type, const std::string& rule_key) {
     std::vector<Rect> rects;
     for (const Shape& shape : cell.shapes) {
-        bool layer = shape.type == type || (type == "locali" && (shape.type == "viali" || shape.type == "polycont" ||
-                                                                 shape.type == "ndiffc" || shape.type == "pdiffc"));
+        static const std::set<std::string> contacts{"viali", "polycont", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont"};
+        bool layer = shape.type == type || (type == "locali" && contacts.count(shape.type));
         if (layer) rects.push_back(shape.rect);
     }
     std::vector<int> group(rects.size());
