@@ -6,7 +6,7 @@ pavise camouflaged domino gate, logic and X levels at one corner
 .include netlist.spice
 
 .param load=5f
-.option seed=1
+.option seed=1 reltol=1e-5
 
 * supplies, one branch per cell
 Vsupply vdd 0 {vdd}
