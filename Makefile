@@ -3,6 +3,11 @@ PYTHON_EXE ?= /opt/eda/bin/python
 JOBS ?= $(shell nproc)
 export PDK_ROOT
 
+# debian packages that make setup installs; the kit, magic, netgen, klayout, ngspice, openroad,
+# python 3.11 and signoff come with the machine
+DEBIAN_PACKAGES = cmake g++ make gawk python3 libtomlplusplus-dev catch2
+MACHINE_TOOLS = magic netgen klayout ngspice openroad signoff
+
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PAVISE = build/generator/pavise
 TEMPLATE = tech/template.toml
@@ -16,13 +21,39 @@ stage = @start=$$(date +%s.%N); $(2) || exit 1; \
 	awk -v start=$$start -v end=$$(date +%s.%N) 'BEGIN { printf "stage %-10s %7.1f s\n", "$(1)", end - start }'
 
 LEF = $(CELLS:%=build/lef/%.lef) build/lef/pavise_site.lef
+TRACKS = build/tech/pavise_tracks.tcl
 
-.PHONY: all test unit generator layout views bands extract signoff lef router bench-generator sizing clean
+.PHONY: all setup test unit generator layout views bands extract signoff lef router bench-generator sizing clean
 .DELETE_ON_ERROR:
 
-all:
+define build
 	$(call stage,views,$(MAKE) --no-print-directory views bands extract)
 	$(call stage,signoff,$(MAKE) --no-print-directory signoff)
+endef
+
+all: setup
+	$(build)
+
+# apt-get runs only for a package that dpkg does not find, and needs root then
+setup:
+	$(call stage,setup,$(install))
+
+define install
+	missing=$$(for package in $(DEBIAN_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
+	if [ -z "$$missing" ]; then \
+		echo "setup: debian packages present: $(DEBIAN_PACKAGES)"; \
+	elif [ "$$(id -u)" != 0 ]; then \
+		echo "setup: root is needed to install" $$missing; exit 1; \
+	else \
+		echo "setup: installing" $$missing; \
+		export DEBIAN_FRONTEND=noninteractive; \
+		apt-get install -y -qq $$missing >/dev/null 2>&1 || \
+			{ apt-get update -qq && apt-get install -y -qq $$missing >/dev/null; } || exit 1; \
+	fi; \
+	for tool in $(MACHINE_TOOLS); do \
+		command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH; it comes with the machine"; exit 1; }; \
+	done
+endef
 
 # generator
 generator: $(PAVISE)
@@ -42,7 +73,7 @@ build/mag/.stamp: $(PAVISE) $(TEMPLATE) $(STICKS)
 	touch $@
 
 # views
-views: $(GDS) $(LEF)
+views: $(GDS) $(LEF) $(TRACKS)
 
 build/gds/%.gds: build/mag/.stamp views/gds.tcl views/common.tcl
 	CELL=$* MAG_DIR=build/mag OUT=$@ $(MAGIC) views/gds.tcl </dev/null >build/gds-$*.out 2>&1 || { cat build/gds-$*.out; exit 1; }
@@ -54,9 +85,13 @@ build/lef/pavise_site.lef: views/site_lef.py $(TEMPLATE)
 	mkdir -p build/lef
 	python3 views/site_lef.py $@
 
-# committed abstracts, after a layout change
-lef: $(LEF)
+$(TRACKS): views/tracks.py views/site_lef.py $(TEMPLATE)
+	python3 views/tracks.py $@
+
+# committed abstracts and tracks, after a layout or template change
+lef: $(LEF) $(TRACKS)
 	cp $(LEF) lef/
+	cp $(TRACKS) tech/
 
 bands: $(GDS)
 	PAVISE_GDS=build/gds $(PYTHON_EXE) -m unittest tests.test_views.LibraryHints tests.test_views.PairHints
@@ -70,11 +105,11 @@ signoff: views bands extract
 # unit tests, then the whole build
 unit: $(PAVISE)
 	ctest --test-dir build/generator --output-on-failure -j $(JOBS)
-	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check tests.test_sizing
+	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check tests.test_sizing tests.test_tracks
 
-test:
+test: setup
 	$(call stage,unit,$(MAKE) --no-print-directory unit)
-	$(MAKE) --no-print-directory all
+	$(build)
 
 router: $(PAVISE)
 	python3 checks/router.py tests/cases/router

@@ -14,7 +14,7 @@ def on_grid(value, grid, name):
     # toml floats go through str() so that 0.34 stays 0.34
     exact = Decimal(str(value))
     if exact <= 0 or exact % grid != 0:
-        sys.exit(f"site_lef.py: {name} = {value} is not a positive multiple of the grid {grid}")
+        sys.exit(f"{Path(sys.argv[0]).name}: {name} = {value} is not a positive multiple of the grid {grid}")
     return exact.quantize(grid)
 
 

@@ -1,0 +1,3 @@
+module rows ();
+  pavise_fill_1 fill ();
+endmodule

@@ -8,10 +8,12 @@ On a fresh machine two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make` | builds the generator, draws every cell, writes GDS, LEF and the extracted netlists, and runs `signoff run signoff/pavise.toml` |
-| `make test` | the generator's unit tests and the Python tests, then `make` |
+| `make` | installs the missing Debian packages (`make setup`), builds the generator, draws every cell, writes GDS, LEF, the track file and the extracted netlists, and runs `signoff run signoff/pavise.toml` |
+| `make test` | `make setup`, the generator's unit tests and the Python tests, then the rest of `make` |
 
-`bash .ci/run` installs the Debian packages below, runs `make test` with an empty HOME, prints `signoff/pending` and the time of each stage, and fails when `signoff run` fails.
+`make setup` asks `dpkg` for each Debian package in the table below and runs `apt-get install` for those it does not find. That step needs root. When every package is present it installs nothing and needs no privilege. It also stops when a tool that comes with the machine is not on PATH. The package list is `DEBIAN_PACKAGES` in the Makefile.
+
+`bash .ci/run` installs make when it is missing, runs `make test` with an empty HOME, prints `signoff/pending` and the time of each stage, and fails when `signoff run` fails.
 
 Sign-off is the command `signoff`, installed on the machine (`signoff help`); the project needs it and does not repeat its checks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -26,13 +28,31 @@ Sign-off is the command `signoff`, installed on the machine (`signoff help`); th
 
 The template (`tech/template.toml`) fixes the row height and its horizontal tracks, the site pavise_site, the rails, the n-well edge, the implant bands and every design rule that the placer and router obey, each with the kit's rule name. The CDL and Verilog of each cell are written from the circuit in `cells/NAME/`.
 
+## Using the library in a block
+
+A block flow reads the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), `lef/pavise_site.lef` and the cells' LEF in `lef/`. Rows are made of pavise_site, 0.46 um by 5.10 um, with every other row flipped.
+
+The routing tracks are those of the kit's hd platform. `tech/pavise_tracks.tcl` holds them as `make_tracks` commands, and an OpenROAD-flow-scripts design points `MAKE_TRACKS` at it. It is generated from `tech/template.toml` and the kit's technology LEF, and the generator stops when the kit's li1, met1 and met2 tracks leave the template's grid.
+
+| layer | x offset, pitch (um) | y offset, pitch (um) | fixed by |
+|---|---|---|---|
+| li1 | 0.23, 0.46 | 0.17, 0.34 | the template's site and row tracks |
+| met1 | 0.17, 0.34 | 0.17, 0.34 | the template's row tracks in y, the kit in x |
+| met2 | 0.23, 0.46 | 0.23, 0.46 | the template's site tracks in x, the kit in y |
+| met3 to met5 | as the kit's technology LEF | as the kit's technology LEF | the kit |
+
+The pins sit on li1 track crossings in every flip only when the core origin lies a multiple of 0.46 um in x and 0.34 um in y from the die origin. OpenROAD's `initialize_floorplan` snaps the core to the site grid, which meets this. Rows made any other way must meet it too.
+
+The cells are tapless, so pavise_tap_1 is placed with `tapcell -tapcell_master pavise_tap_1`. Its distance must lie between 14.72 um and 15 um. Above 15 um a diffusion can be further from a tap of its well than the kit allows. At the sky130hd platform's 14 um, `tapcell` leaves 29 to 30 sites between taps in the first and last rows, and the camouflaged cells (31 sites) do not fit there. At 14.72 um it leaves 31 sites. `tests/test_tracks.py` floorplans six rows of 120 sites in OpenROAD, sources the track file, and checks both tap distances and the pins in every flip.
+
 ## Other targets
 
 | command | what it does |
 |---|---|
 | `make bench-generator` | draws every cell and prints the time each took |
 | `make router` | prints the router's completion over its own cases in `tests/cases/router/` and lists each case that did not route |
-| `make lef` | copies rebuilt LEF into `lef/` after a layout change |
+| `make setup` | installs the missing Debian packages, as above |
+| `make lef` | copies rebuilt LEF into `lef/` and the rebuilt track file into `tech/`, after a layout or template change |
 | `make sizing` | reruns the sizing table of the camouflaged pair at five corners |
 
 ## Packages
@@ -40,10 +60,11 @@ The template (`tech/template.toml`) fixes the row height and its horizontal trac
 | package | source | use |
 |---|---|---|
 | cmake, g++ (gcc 12), make, gawk | Debian | building the generator, the Makefile |
+| python3 | Debian | the view scripts, through the Makefile |
 | libtomlplusplus-dev (toml++) | Debian | reading stick files and the template |
 | catch2 | Debian | the generator's unit tests |
-| python3 (3.11 or later, tomllib) | the machine | view scripts and tests |
-| Magic, Netgen, KLayout with its Python module, ngspice | the machine | GDS and LEF, extraction, the views' tests, simulation |
+| Python 3.11 or later with KLayout's module (PYTHON_EXE) | the machine | tests, the cell list of the Makefile |
+| Magic, Netgen, KLayout, ngspice, OpenROAD | the machine | GDS and LEF, extraction, the views' tests, simulation, the track test |
 | sky130A (sky130_fd_pr) | the machine, in PDK_ROOT | devices, models and rules |
 | signoff | the machine | sign-off |
 
