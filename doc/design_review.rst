@@ -1,25 +1,138 @@
-Design review, second reading of the plan
-=========================================
+Design review
+=============
 
-Three cases were raised by reading the plan and the specification, without simulation. Each case below held for the plan as written. None of the parts involved is built yet, so each rule is carried on the pending list (``signoff/pending``, keys ``plan:review2:...``) until the part that it governs lands.
+The design review of the architecture found R1 to R13 in its first round and R14 to R18 in its second, on the replica comparator. A second reading of the plan and the specification, without simulation, found S1 to S3. Each finding is one row below. The last column names what covers it in the repository today: a test, a check of ``signoff`` in the run of ``bash .ci/run``, or a row of ``signoff/pending`` that stays until the part that answers it lands.
 
-Case 1: input timing in the window and delay rows
--------------------------------------------------
+The severities are these.
 
-The window and stage delay rows do not fix when a gate's inputs rise relative to CLK. A sense stage referenced to a cascade that starts at CLK then meets an X that started later. At 125 C a fourth-stage input can rise 36 ns after CLK, and the reference has crept about 52 mV per follower further than X by the sense time, so an OR margin of 30 mV measured with inputs rising at CLK does not hold. For a first-stage gate, whose inputs are high before CLK, the stage delay has no defined start.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
 
-Rule for the window bench: the OR margin and the stage delay are measured for inputs that are high before CLK rises (delay timed from CLK) and for a last input rising 36 ns after CLK, and the worse value is reported.
+   * - severity
+     - meaning
+   * - blocks function
+     - a cell or the block computes a wrong value, or draws current it must not
+   * - blocks the block
+     - the block cannot be placed, routed or clocked as planned
+   * - blocks sign-off
+     - a check fails on a correct design, or cannot run in CI
+   * - hides a fault
+     - a faulty design passes every check
+   * - weakens a figure
+     - a reported figure does not measure what its row claims
 
-Case 2: a release with unequal personalities or a negative margin
------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
 
-``make test`` runs the unit tests and then ``make``, and neither runs ``make personality`` or ``make window``. A generator change that moved one licon in one personality would pass every check of ``signoff``, and a negative margin at a corner outside sf and fs would stop nothing.
-
-Rule: ``make test`` runs ``make personality``, and a release requires ``make window`` to exit zero on the released extracted netlists.
-
-Case 3: glitch window of the clock gate at both clock edges
------------------------------------------------------------
-
-The glitch row ends its window when CLK falls and starts it after GCLK has settled. With a low latched level, GATE rising late in the high phase can open the latch while a slow falling CLK still holds the AND on, and GATE rising just past the hold time can disturb the closing latch. Both give a GCLK pulse outside the measured window, which would open the block's output latches while the domino outputs are low.
-
-Rule for the glitch bench: for a low latched level, the 10% limit applies from before CLK rises until after CLK has fallen and the latch has settled, and the bench also runs with the slowest characterised CLK slew.
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covered today by
+   * - R1
+     - X moves with the supply about four times as fast as a ratioed switching point, so a gate centred at 1.80 V reads the wrong function at ss_100C_1v60 and ff_n40C_1v95.
+     - blocks function
+     - The window rows hold at 1.60, 1.80 and 1.95 V, ``make window`` covers all three supplies, and the sense stage tracks the supply through the replicas.
+     - Pending rows ``pavise:spec:window_and2`` and ``pavise:spec:window_or2``, and ``plan:check:make-window``. signoff's logic check runs each cell at its corner's supply.
+   * - R2
+     - An OR gate whose X sits just above its switching point passes the margin while Y rises hundreds of nanoseconds late, and three domino levels do not fit one evaluate.
+     - blocks the block
+     - The block clock is 1 MHz to 10 MHz, a chain holds at most four domino stages, and each stage has 12 ns from the later of CLK and its last input to Y, held by the stage delay rows.
+     - Pending rows ``pavise:spec:stage_delay2`` and ``plan:block:keyed_match``.
+   * - R3
+     - A gate centred at ss and ff passes CI, while its OR margin at fs and its AND margin at sf are over 100 mV worse.
+     - hides a fault
+     - sf_025C_1v80 and fs_025C_1v80 are corners of the locked limits, and the window rows run there.
+     - The locked limits, whose five corners signoff's logic check runs for every cell. Pending rows ``pavise:spec:window_and2`` and ``pavise:spec:window_or2``.
+   * - R4
+     - A tapless cell cannot be checked between taps or routed without a tap, and a gap of one or two sites leaves n-wells closer than the kit allows.
+     - blocks sign-off
+     - pavise_tap_1 and pavise_fill_1 are drawn with the first cells.
+     - signoff's drc check, which places row cells between taps, and its abutment check.
+   * - R5
+     - An input latch on the inverted gated clock is still open when the domino starts to evaluate, so a falling input leaves Y wrongly high, and rise-only arcs never time it.
+     - blocks function
+     - Each domino input has setup and hold against the rising CLK for a falling input, and the block's STA times both latch races at the three Liberty corners.
+     - Pending rows ``pavise:liberty``, ``plan:view:liberty`` and ``plan:block:keyed_match``.
+   * - R6
+     - With rip-up off, ``make router`` only prints a lower completion, and with a Verilog model that keeps Y on a falling input the block simulation still passes every key.
+     - hides a fault
+     - A ctest case routes only with rip-up, and ``make cell-sim`` drops an input while CLK is high and expects X on Y.
+     - Router part: the fault ``router_without_rip_up``, caught by the ctest case "rip-up is needed to complete" in signoff's faults check. Model part: pending rows ``plan:check:make-cell-sim`` and ``plan:fault:model_keeps_y``.
+   * - R7
+     - Inputs from transparent latches stay high through precharge while the discharge devices hold the cascades low, so a gated-off block draws a static current that depends on the personality.
+     - blocks function
+     - A clocked header, the same device in both personalities, feeds every branch, and the precharge current of each vector is a Liberty leakage state.
+     - The drawn pair has a header of three nfet_01v8_lvt on CLK. The architecture's pfet_01v8 header on the inverted clock comes with the window study. Pending rows ``pavise:spec:precharge_current2`` and ``plan:view:liberty``.
+   * - R8
+     - Pins on a 0.34 um grid in x land at 23 different offsets from the block's 0.46 um tracks, and a contacted gate pitch needs about 0.43 um.
+     - blocks the block
+     - The cell grid is 0.46 um on the site tracks by 0.34 um on the row tracks, pins sit on both, and ``tech/pavise_tracks.tcl`` publishes the track set.
+     - The ctest case "the camo cell routes and labels every logic port on a grid node", ``tests/test_tracks.py`` (pins on li1 track crossings in every flip under the published tracks in OpenROAD), and signoff's lef check.
+   * - R9
+     - One ngspice process for each table point loads the kit's models about 1,100 times a corner, which takes about 90 minutes for two corners on 2 cores.
+     - blocks sign-off
+     - One ngspice process covers a whole table or bisection, and CI prints each stage's time.
+     - Pending row ``plan:view:liberty``. ``.ci/run`` prints the time of each stage.
+   * - R10
+     - Sixteen row cells give 528 junctions, above the 500 that signoff lays outside a release, so some pairs are never checked in CI.
+     - hides a fault
+     - One filler width, fourteen row cells, and at most 15 row cells a configuration.
+     - signoff's abutment check, which lays every pair of the four row cells drawn today in every flip.
+   * - R11
+     - Magic grows lvtn, hvtp and the select layers from the device types, so the template's bands never reach the GDS and the band clearances fall short by the growth.
+     - blocks sign-off
+     - The .mag writer writes the bands as Magic mask hints. Every nfet that is not a pass device is low-Vth in both personalities, so the personalities differ in lvtn over the pass devices alone.
+     - ``tests/test_views.py``: LibraryHints (each band in the GDS that Magic writes), PairHints (the OR personality adds lvtn to the AND one) and HintCases (both on planted cases). signoff's abutment check.
+   * - R12
+     - Read literally, the glitch limit covers GCLK's own rise after CLK rises and fails at every corner.
+     - blocks sign-off
+     - The window runs from GCLK settled after CLK rises until CLK falls, with GATE moved from just past the hold time.
+     - Pending rows ``pavise:spec:gate_glitch`` and ``plan:cell:pavise_clock_gate_4``.
+   * - R13
+     - Against a reference that rises with X, the lowest constant X that flips Y comes out near zero, so a gate that holds 90 to 160 mV on both sides shows a negative AND margin.
+     - weakens a figure
+     - Each margin is the largest shift of X's own waveform toward the wrong side that the gate tolerates, with X forced by a source.
+     - The locked window rows, which define the margins so. Pending rows ``pavise:spec:window_and2``, ``pavise:spec:window_or2`` and ``plan:check:make-window``.
+   * - R14
+     - The comparator balances currents, so its decision point sits off the midpoint of R_AND and R_OR by an offset that moved from -50 mV at sf to +89 mV at fs, and fs failed at 1.60 V. Wiring that differs between X and a replica adds 15 to 25 mV.
+     - blocks function
+     - Two equal pairs summed crosswise, the offset reported beside the margins, and X, R_AND and R_OR drawn as one matched group whose extracted capacitances ``make window`` reports. The margins, offset included, stay the gate.
+     - Nothing drawn yet. Pending rows ``pavise:spec:window_and2``, ``pavise:spec:window_or2`` and ``plan:check:make-window``.
+   * - R15
+     - At minimum sizes 2 of 30 mismatch samples read 1 in the AND cell, while CI ran the window rows without samples.
+     - hides a fault
+     - Locked rows at tt_025C_1v80 with 30 samples: the mean less three standard deviations of each margin must be at least 1 mV.
+     - Pending rows ``pavise:spec:window_and2_mismatch`` and ``pavise:spec:window_or2_mismatch``, and the three-input pair's.
+   * - R16
+     - At the rise of CLK, X and both replicas start at 0 V and an enabled comparator decides on its offset alone. Y can rise to 0.8 V and fall back, which passes the AND margin while the next stage's both-high path discharges its D for good.
+     - blocks function
+     - The AND margin requires Y below 10% of the supply at every moment of the evaluate, and the comparator must not decide before the replica gap opens.
+     - The locked window_and2 row, which defines the margin so. Pending row ``pavise:spec:window_and2``.
+   * - R17
+     - With the header left out, a high input draws tens of uA in precharge while evaluate is unchanged, and Liberty characterised from that netlist agrees with it. A both-high path of A and B alone also fights the precharge pfet while latched inputs are high.
+     - hides a fault
+     - Locked rows precharge_current2 and precharge_current3 hold the supply current under 100 nA with CLK low and every input high at ff, 125 C and 1.95 V, and the header fault names them. The both-high path pulls D through the comparator's clocked foot.
+     - Pending rows ``pavise:spec:precharge_current2``, ``pavise:spec:precharge_current3`` and ``plan:fault:header_left_out``.
+   * - R18
+     - At least 27 nfets must sit in the p-well and a low-Vth device cannot share diffusion with one of another threshold, so one n row needs 31 sites for the two-input gate, while tapcell at the platform's 14 um leaves 29 to 30 sites in the first and last rows.
+     - blocks the block
+     - A second n device row below the well edge, or the cell's own well and substrate taps and no place in the first and last rows. lvtn covers only the columns of low-Vth devices.
+     - Pending rows ``plan:width:pavise_camo_and2_1`` and ``plan:width:pavise_camo_or2_1``. ``tests/test_tracks.py`` measures the gaps between taps at 14 um and at 14.72 um.
+   * - S1
+     - The window and delay rows fixed no input time, so a reference that starts at CLK meets an X that started up to 36 ns later, about 52 mV per follower further at 125 C, and a first-stage gate's delay had no start.
+     - weakens a figure
+     - The OR margin and the stage delay are measured with every input high before CLK rises (delay from CLK) and with the last input 36 ns after CLK, and the worse is reported.
+     - Pending row ``plan:review:S1``. The locked stage delay rows name both input timings.
+   * - S2
+     - ``make test`` runs neither ``make personality`` nor ``make window``, so a licon moved in one personality or a negative margin outside sf and fs stops nothing.
+     - hides a fault
+     - ``make test`` runs ``make personality``, and a release requires ``make window`` to pass on the released extracted netlists.
+     - Pending rows ``plan:review:S2``, ``plan:check:make-personality`` and ``plan:check:make-window``.
+   * - S3
+     - With a low latched level, GATE rising late in the high phase under a slow falling CLK, or just past the hold time, gives a GCLK pulse outside the measured window, which opens the output latches while the domino outputs are low.
+     - blocks function
+     - For a low latched level the 10% limit holds from before CLK rises until CLK has fallen and the latch has settled, and the bench also runs at the slowest characterised CLK slew.
+     - Pending rows ``plan:review:S3`` and ``pavise:spec:gate_glitch``.
