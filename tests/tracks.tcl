@@ -1,4 +1,3 @@
-# floorplan on pavise rows, then the published tracks and taps; prints what the test reads
 read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 read_lef lef/pavise_site.lef
 foreach lef [lsort [glob lef/pavise_*.lef]] {
