@@ -102,6 +102,11 @@ class TrackFile(unittest.TestCase):
         stderr = self.refused("--technology-lef", str(CASES / "no_met2.tlef"))
         self.assertIn("no routing layer met2", stderr)
 
+    def test_template_width_that_is_no_number_fails(self):
+        template = self.template_with("width = 0.46\n", 'width = "wide"\n')
+        stderr = self.refused("--template", str(template))
+        self.assertNotIn("Traceback", stderr)
+
     def test_garbled_template_fails(self):
         template = self.template_with("[site]\n", "[site\n")
         self.refused("--template", str(template))

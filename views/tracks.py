@@ -71,7 +71,7 @@ def template_tracks(path):
         }, grid
     except OSError as error:
         fail(f"cannot read the template: {error}")
-    except (KeyError, tomllib.TOMLDecodeError) as error:
+    except (KeyError, TypeError, ArithmeticError, tomllib.TOMLDecodeError) as error:
         fail(f"{path}: {error!r}")
 
 
