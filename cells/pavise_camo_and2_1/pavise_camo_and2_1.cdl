@@ -1,35 +1,54 @@
 .subckt pavise_camo_and2_1 A B CLK VGND VNB VPB VPWR Y
 *.PININFO A:I B:I CLK:I VGND:I VNB:I VPB:I VPWR:I Y:O
-* header
-Xheader_1 header CLK VPWR VNB sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.15
-Xheader_2 header CLK VPWR VNB sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.15
-Xheader_3 header CLK VPWR VNB sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.15
-* full branch
-Xpass_full_a full A header VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpass_full_b X B full VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* cascades
+* clock inverter and header
+Xclock_n clock_bar CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xclock_p clock_bar CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xheader header clock_bar VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.18
+* cascades into X
 Xpass_a1 cascade_a A header VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpass_a2 X cascade_a header VNB sky130_fd_pr__nfet_01v8 w=1.15 l=0.15
+Xpass_a2 X cascade_a header VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xpass_b1 cascade_b B header VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpass_b2 X cascade_b header VNB sky130_fd_pr__nfet_01v8 w=1.15 l=0.15
+Xpass_b2 X cascade_b header VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* replicas
+Xand_a1 and_a A header VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xand_a2 R_AND and_a header VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xand_b1 and_b B header VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xand_b2 R_AND and_b header VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xor_a1 or_a A header VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+Xor_a2 R_OR or_a header VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+Xor_b1 or_b B header VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+Xor_b2 R_OR or_b header VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 * discharge
-Xdischarge_x X clock_bar VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-Xdischarge_full full clock_bar VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-Xdischarge_a cascade_a clock_bar VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-Xdischarge_b cascade_b clock_bar VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-* clock inverter
-Xclock_n clock_bar CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-Xclock_p clock_bar CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* sense stage
-Xprecharge D CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xsense_1 D X foot VNB sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.18
-Xsense_2 D X foot VNB sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.18
-Xfoot foot CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.15
-* keeper
-Xkeeper_lower D Y keep VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-Xkeeper_middle keep Y keep2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-Xkeeper_upper keep2 Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* output
-Xoutput_n Y D VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-Xoutput_p Y D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xdischarge_x X clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xdischarge_cascade_a cascade_a clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xdischarge_cascade_b cascade_b clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xdischarge_r_and R_AND clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xdischarge_and_a and_a clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xdischarge_and_b and_b clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xdischarge_r_or R_OR clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xdischarge_or_a or_a clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xdischarge_or_b or_b clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* comparator: X against R_AND and X against R_OR, summed crosswise
+Xtail_and tail_and VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.18
+Xtail_or tail_or VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.18
+Xpair_and_x sum_x X tail_and VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.18
+Xpair_and_replica sum_replica R_AND tail_and VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.18
+Xpair_or_x sum_x X tail_or VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.18
+Xpair_or_replica sum_replica R_OR tail_or VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.18
+Xdiode_x sum_x sum_x foot VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+Xdiode_replica sum_replica sum_replica foot VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+Xmirror_x pull_up sum_x foot VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+Xpull_up_diode pull_up pull_up VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.18
+Xpull_up D pull_up VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.18
+Xmirror_replica D sum_replica enable VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+Xenable_a enable A foot VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xenable_b enable B foot VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xfoot foot CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* both-high path
+Xboth_a D A both VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xboth_b both B foot VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* precharge and output
+Xprecharge D CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xoutput_n Y D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xoutput_p Y D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.18
 .ends
