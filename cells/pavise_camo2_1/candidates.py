@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""Run the window bench on the schematic of each comparator candidate of the window study."""
+
+import argparse
+import pathlib
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+CORNERS = ["sf_025C_1v80", "fs_025C_1v80"]
+FIGURES = ["and2_margin_mv", "or2_margin_mv", "camo2_delay_ns", "and2_offset_mv", "or2_offset_mv"]
+
+NFET = "sky130_fd_pr__nfet_01v8"
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+HVT = "sky130_fd_pr__pfet_01v8_hvt"
+
+# comparator of each candidate: devices after the cascades, replicas and discharge devices
+SINGLE_STAGE = f"""Xtail_and tail_and clock_bar VPWR VPB {PFET} w=0.42 l=0.18
+Xtail_or tail_or clock_bar VPWR VPB {PFET} w=0.42 l=0.18
+Xpair_and_x D X tail_and VPB {PFET} w=1.0 l=0.18
+Xpair_and_replica sum_replica R_AND tail_and VPB {PFET} w=1.0 l=0.18
+Xpair_or_x D X tail_or VPB {PFET} w=1.0 l=0.18
+Xpair_or_replica sum_replica R_OR tail_or VPB {PFET} w=1.0 l=0.18
+Xload_and VPWR R_AND VPWR VPB {PFET} w=1.0 l=0.18
+Xload_or VPWR R_OR VPWR VPB {PFET} w=1.0 l=0.18
+Xdiode_replica sum_replica sum_replica enable VNB {NFET} w=0.84 l=0.18
+Xmirror_replica D sum_replica enable VNB {NFET} w=0.84 l=0.18
+"""
+SYMMETRIC_CLOCKED = f"""Xtail_and tail_and clock_bar VPWR VPB {PFET} w=0.42 l=0.18
+Xtail_or tail_or clock_bar VPWR VPB {PFET} w=0.42 l=0.18
+Xtail_load tail_load clock_bar VPWR VPB {PFET} w=0.42 l=0.18
+Xpair_and_x sum_x X tail_and VPB {PFET} w=1.0 l=0.18
+Xpair_and_replica sum_replica R_AND tail_and VPB {PFET} w=1.0 l=0.18
+Xpair_or_x sum_x X tail_or VPB {PFET} w=1.0 l=0.18
+Xpair_or_replica sum_replica R_OR tail_or VPB {PFET} w=1.0 l=0.18
+Xload_and VGND R_AND tail_load VPB {PFET} w=1.0 l=0.18
+Xload_or VGND R_OR tail_load VPB {PFET} w=1.0 l=0.18
+Xdiode_x sum_x sum_x VGND VNB {NFET} w=0.84 l=0.18
+Xdiode_replica sum_replica sum_replica VGND VNB {NFET} w=0.84 l=0.18
+Xmirror_x pull_up sum_x VGND VNB {NFET} w=0.84 l=0.18
+Xpull_up_diode pull_up pull_up VPWR VPB {PFET} w=0.84 l=0.18
+Xpull_up D pull_up VPWR VPB {PFET} w=0.84 l=0.18
+Xmirror_replica D sum_replica enable VNB {NFET} w=0.84 l=0.18
+"""
+SYMMETRIC = f"""Xtail_and tail_and VGND VPWR VPB {PFET} w=0.42 l=0.18
+Xtail_or tail_or VGND VPWR VPB {PFET} w=0.42 l=0.18
+Xpair_and_x sum_x X tail_and VPB {PFET} w=1.0 l=0.18
+Xpair_and_replica sum_replica R_AND tail_and VPB {PFET} w=1.0 l=0.18
+Xpair_or_x sum_x X tail_or VPB {PFET} w=1.0 l=0.18
+Xpair_or_replica sum_replica R_OR tail_or VPB {PFET} w=1.0 l=0.18
+Xdiode_x sum_x sum_x foot VNB {NFET} w=0.84 l=0.18
+Xdiode_replica sum_replica sum_replica foot VNB {NFET} w=0.84 l=0.18
+Xmirror_x pull_up sum_x foot VNB {NFET} w=0.84 l=0.18
+Xpull_up_diode pull_up pull_up VPWR VPB {PFET} w=0.84 l=0.18
+Xpull_up D pull_up VPWR VPB {PFET} w=0.84 l=0.18
+Xmirror_replica D sum_replica enable VNB {NFET} w=0.84 l=0.18
+"""
+
+CANDIDATES = {
+    "single_stage": (SINGLE_STAGE, PFET),
+    "symmetric_clocked_tails": (SYMMETRIC_CLOCKED, PFET),
+    "symmetric": (SYMMETRIC, PFET),
+}
+
+
+def netlist(name, camo, comparator, output_pfet):
+    lines = [f".subckt {name} A B CLK VGND VNB VPB VPWR Y",
+             f"Xclock_n clock_bar CLK VGND VNB {NFET} w=0.42 l=0.15",
+             f"Xclock_p clock_bar CLK VPWR VPB {PFET} w=0.84 l=0.15",
+             f"Xheader header clock_bar VPWR VPB {PFET} w=1.0 l=0.15"]
+    for side in "ab":
+        for stage, model in (("pass", camo), ("and", NFET), ("or", LVT)):
+            inner = f"cascade_{side}" if stage == "pass" else f"{stage}_{side}"
+            outer = {"pass": "X", "and": "R_AND", "or": "R_OR"}[stage]
+            lines.append(f"X{stage}_{side}1 {inner} {side.upper()} header VNB {model} w=0.42 l=0.15")
+            lines.append(f"X{stage}_{side}2 {outer} {inner} header VNB {model} w=0.42 l=0.15")
+    for node in ["X", "cascade_a", "cascade_b", "R_AND", "and_a", "and_b", "R_OR", "or_a", "or_b"]:
+        lines.append(f"Xdischarge_{node.lower()} {node} clock_bar VGND VNB {NFET} w=0.42 l=0.15")
+    lines.append(comparator.rstrip())
+    lines += [f"Xenable_a enable A foot VNB {NFET} w=0.84 l=0.15",
+              f"Xenable_b enable B foot VNB {NFET} w=0.84 l=0.15",
+              f"Xfoot foot CLK VGND VNB {NFET} w=0.84 l=0.15",
+              f"Xboth_a D A both VNB {NFET} w=0.84 l=0.15",
+              f"Xboth_b both B foot VNB {NFET} w=0.84 l=0.15",
+              f"Xprecharge D CLK VPWR VPB {PFET} w=0.84 l=0.15",
+              f"Xoutput_n Y D VGND VNB {NFET} w=0.42 l=0.15",
+              f"Xoutput_p Y D VPWR VPB {output_pfet} w=0.84 l=0.15",
+              ".ends", ""]
+    return "\n".join(lines)
+
+
+def workspace(candidate):
+    folder = ROOT / "build" / "candidates" / candidate
+    shutil.rmtree(folder, ignore_errors=True)
+    for part in ["signoff", "benches", "cells", "lef"]:
+        shutil.copytree(ROOT / part, folder / part)
+    comparator, output_pfet = CANDIDATES[candidate]
+    for cell, camo in (("pavise_camo_and2_1", NFET), ("pavise_camo_or2_1", LVT)):
+        (folder / "cells" / cell / f"{cell}.cdl").write_text(netlist(cell, camo, comparator, output_pfet))
+    return folder
+
+
+def simulate(folder, arguments):
+    out = folder / "sim"
+    shutil.rmtree(out, ignore_errors=True)
+    result = subprocess.run(["signoff", "sim", "signoff/pavise.toml", "window", "--schematic", "--out", "sim", *arguments],
+                            cwd=folder, capture_output=True, text=True)
+    rows = []
+    for log in sorted(out.glob("spec/window/*/run.log")):
+        point = log.parent.name
+        values = dict(re.findall(r"^(\w+) = ([-0-9.e+]+)$", log.read_text(), flags=re.M))
+        missing = [figure for figure in FIGURES if figure not in values]
+        if missing:
+            sys.exit(f"{log}: no {', '.join(missing)}")
+        where = dict(re.findall(r"(temp|vdd|sample)_([-0-9.]+)", point))
+        rows.append((point.split("_evaluate")[0], where, {figure: float(values[figure]) for figure in FIGURES}))
+    if not rows:
+        sys.exit(f"no runs of the window bench in {out}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("candidate", choices=sorted(CANDIDATES))
+    parser.add_argument("--mismatch", action="store_true", help="30 samples at tt_025C_1v80, 27 C, 1.80 V")
+    parser.add_argument("--precharge", action="store_true", help="the precharge bench at ff_n40C_1v95, 125 C")
+    arguments = parser.parse_args()
+    folder = workspace(arguments.candidate)
+    if arguments.precharge:
+        result = subprocess.run(["signoff", "sim", "signoff/pavise.toml", "precharge", "--schematic",
+                                 "--corner", "ff_n40C_1v95", "--out", "sim"], cwd=folder, capture_output=True, text=True)
+        logs = list((folder / "sim").glob("spec/precharge/*/run.log"))
+        values = dict(re.findall(r"^(\w+) = ([-0-9.e+]+)$", logs[0].read_text(), flags=re.M)) if logs else {}
+        if "camo2_max_na" not in values:
+            sys.exit(f"no precharge figure from signoff sim in {folder}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        print(f"precharge.camo2_max_na = {float(values['camo2_max_na']):.1f} nA")
+        return
+    if arguments.mismatch:
+        rows = simulate(folder, ["--corner", "tt_025C_1v80", "--samples", "30", "--at", "temp=27", "--at", "vdd=1.8"])
+        samples = [values for _, where, values in rows if "sample" in where]
+        print("| figure | mean | standard deviation | least | mean less three deviations |")
+        print("|---|---|---|---|---|")
+        for figure in ("and2_margin_mv", "or2_margin_mv"):
+            values = [sample[figure] for sample in samples]
+            mean, spread = statistics.mean(values), statistics.stdev(values)
+            print(f"| {figure} | {mean:.1f} | {spread:.1f} | {min(values):.1f} | {mean - 3 * spread:.1f} |")
+        return
+    print("| corner | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | delay (ns) | offset AND, OR (mV) |")
+    print("|---|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        for name, where, values in sorted(simulate(folder, ["--corner", corner, "--samples", "0"]),
+                                          key=lambda row: (float(row[1]["temp"]), float(row[1]["vdd"]))):
+            print(f"| {name} | {float(where['temp']):g} | {float(where['vdd']):g} | {values['and2_margin_mv']:.1f} | "
+                  f"{values['or2_margin_mv']:.1f} | {values['camo2_delay_ns']:.2f} | "
+                  f"{values['and2_offset_mv']:.1f}, {values['or2_offset_mv']:.1f} |")
+
+
+if __name__ == "__main__":
+    main()

@@ -21,7 +21,7 @@ Sign-off is the command `signoff`, installed on the machine (`signoff help`); th
 
 | cell | function | stick file |
 |---|---|---|
-| pavise_camo_and2_1 | camouflaged domino AND2, pass devices nfet_01v8 | `cells/pavise_camo2_1/pavise_camo2_1.stick` |
+| pavise_camo_and2_1 | camouflaged domino AND2, pass devices nfet_01v8; circuit in `doc/window.md` | `cells/pavise_camo2_1/pavise_camo2_1.stick` |
 | pavise_camo_or2_1 | camouflaged domino OR2, pass devices nfet_01v8_lvt | the same stick file |
 | pavise_tap_1 | n-well and substrate taps | `cells/pavise_tap_1/pavise_tap_1.stick` |
 | pavise_fill_1 | one-site filler | `cells/pavise_fill_1/pavise_fill_1.stick` |
@@ -43,7 +43,9 @@ The routing tracks are those of the kit's hd platform. `tech/pavise_tracks.tcl` 
 
 The pins sit on li1 track crossings in every flip only when the core origin lies a multiple of 0.46 um in x and 0.34 um in y from the die origin. OpenROAD's `initialize_floorplan` snaps the core to the site grid, which meets this. Rows made any other way must meet it too.
 
-The cells are tapless, so pavise_tap_1 is placed with `tapcell -tapcell_master pavise_tap_1`. Its distance must lie between 14.72 um and 15 um. Above 15 um a diffusion can be further from a tap of its well than the kit allows. At the sky130hd platform's 14 um, `tapcell` leaves 29 to 30 sites between taps in the first and last rows, and the camouflaged cells (31 sites) do not fit there. At 14.72 um it leaves 31 sites. `tests/test_tracks.py` floorplans six rows of 120 sites in OpenROAD, sources the track file, and checks both tap distances and the pins in every flip.
+The cells are tapless, so pavise_tap_1 is placed with `tapcell -tapcell_master pavise_tap_1`. Its distance must lie between 14.72 um and 15 um. Above 15 um a diffusion can be further from a tap of its well than the kit allows. At the sky130hd platform's 14 um, `tapcell` leaves 29 to 30 sites between taps in the first and last rows, and at 14.72 um it leaves 31 sites. `tests/test_tracks.py` floorplans six rows of 120 sites in OpenROAD, sources the track file, and checks both tap distances and the pins in every flip.
+
+The camouflaged cells are 54 sites (24.84 um) wide and tapless, so they fit between taps at no legal tap distance, and no block can use them yet. They wait for a second n device row or taps of their own (`plan:width` rows of `signoff/pending`).
 
 ## Other targets
 
@@ -53,7 +55,8 @@ The cells are tapless, so pavise_tap_1 is placed with `tapcell -tapcell_master p
 | `make router` | prints the router's completion over its own cases in `tests/cases/router/` and lists each case that did not route |
 | `make setup` | installs the missing Debian packages, as above |
 | `make lef` | copies rebuilt LEF into `lef/` and the rebuilt track file into `tech/`, after a layout or template change |
-| `make sizing` | reruns the sizing table of the camouflaged pair at five corners |
+| `make sizing` | reruns the logic and supply current table of the camouflaged pair at five corners (`cells/pavise_camo2_1/sizing.py`) |
+| `python3 cells/pavise_camo2_1/candidates.py NAME` | runs the window bench on the schematic of a comparator candidate of the window study (`doc/window.md`) |
 
 ## Packages
 

@@ -1,0 +1,210 @@
+# Window study
+
+The camouflaged pair must read AND with nfet_01v8 pass devices and OR with nfet_01v8_lvt at every corner, temperature and supply. This study records the circuit chosen for pavise_camo_and2_1 and pavise_camo_or2_1, its results, and the candidates before it. The quantities (margins, offset, stage delay, input timing) are those of the architecture's section "Switching window". Every simulation below runs at `.option reltol=1e-5`.
+
+## Circuit
+
+The netlists are `cells/pavise_camo_and2_1/pavise_camo_and2_1.cdl` and `cells/pavise_camo_or2_1/pavise_camo_or2_1.cdl`. They differ only in the model of the four pass devices.
+
+| stage | devices | W/L (um) | during precharge | during evaluate |
+|---|---|---|---|---|
+| clock inverter | clock_n, clock_p | 0.42/0.15, 0.84/0.15 | clock_bar high | clock_bar low |
+| header | header, pfet_01v8 on clock_bar | 1.0/0.18 | off | drains of every cascade and replica at VPWR |
+| cascades into X | pass_a1, pass_a2, pass_b1, pass_b2, camouflaged | 0.42/0.15 | discharged | X rises to the level of the personality |
+| replicas | and_a1 to and_b2 (nfet_01v8) into R_AND, or_a1 to or_b2 (nfet_01v8_lvt) into R_OR | 0.42/0.15 | discharged | R_AND and R_OR follow the two levels of X |
+| discharge | nine nfet_01v8 on clock_bar, on X, R_AND, R_OR and the six inner nodes | 0.42/0.15 | on | off |
+| input pairs | pair_and_x, pair_and_replica on tail_and; pair_or_x, pair_or_replica on tail_or; pfet_01v8 | 1.0/0.18 | sum nodes float up, no path to VGND | X against R_AND and X against R_OR, summed crosswise into sum_x and sum_replica |
+| tails | tail_and, tail_or, pfet_01v8 with the gate on VGND | 0.42/0.18 | on, tails at VPWR | on |
+| symmetric load | diode_x, diode_replica, mirror_x to foot; pull_up_diode, pull_up from VPWR | 0.84/0.18 | off, foot off | D is pulled up by the X side and down by the replica side |
+| enable | mirror_replica into enable, enable_a and enable_b from enable to foot | 0.84/0.18, 0.84/0.15 | off | the replica side pulls D only while A or B is high |
+| foot | foot on CLK | 0.84/0.15 | off | on |
+| both-high path | both_a, both_b from D to foot | 0.84/0.15 | off | vector 11 reads 1 in both personalities |
+| precharge | precharge on CLK | 0.84/0.15 | D high | off |
+| output | output_n, output_p | 0.42/0.15, 0.84/0.18 | Y low | Y rises when D falls |
+
+The cell has 44 devices, 30 nfets and 14 pfets, and no keeper. While X is below the midpoint of R_AND and R_OR, the X side of the pairs carries more current than the replica side, and the pull-up mirror holds D high. While no input is high, mirror_replica is off and the pull-up alone holds D.
+
+Design points:
+
+- The tails are always on. A tail switched by clock_bar floats down during precharge and jumps when evaluate starts, which kicks X and the replicas through the gate capacitance of the pairs and hides the gap at low levels (candidate `symmetric_clocked_tails`). With the tails on, the diodes and mirror_x go to the clocked foot, so that no current flows during precharge.
+- The symmetric load balances the two summed currents at any level of D, so the inverter's threshold does not set the decision point. With one nfet mirror into D, the decision point moved with the output inverter's threshold, from 91 to 155 mV below the midpoint at sf to within 53 mV of it at fs (candidate `single_stage`).
+- The diodes stay on during evaluate while mirror_replica waits for an input through the enable devices, so that a late input finds the comparator settled.
+- The header and output_p are 0.18 um long. At 0.15 um their off current at ff, 125 C and 1.95 V put the precharge current above the 100 nA of row precharge_current2 (candidate `symmetric` below).
+
+The layout is 54 sites (24.84 um) wide and 126.68 um2 in signoff's lvs figure. The n row holds the output nfet and the AND replicas, the cascades into X between empty columns, the OR replicas, the foot and clock nfets, the diodes, and the mirror, enable and both-high devices. Camouflaged and low-Vth devices keep an empty column from every other kind (lvtn.3b).
+
+## Benches
+
+`benches/window.sp` puts both cells in one deck, with 5 fF on each Y. CLK rises at 10 ns. In timing 0 the inputs rise at 2 ns, in timing 1 the last input rises at 46 ns (36 ns after CLK). For each timing and each vector (00, 10, 01, 11) an unforced run records X of each cell and measures the stage delay. Then X of each cell is forced through 1 ohm to the recording plus a shift, and the shifts of both cells are bisected to 1 mV in the same runs, between -300 mV and 700 mV.
+
+| figure | definition in the bench |
+|---|---|
+| `window.and2_margin_mv` | largest upward shift with Y of the AND cell below 10% of the supply from 0 to the end of the 500 ns evaluate, least over vectors 00, 10 and 01 and both timings |
+| `window.or2_margin_mv` | largest downward shift with which Y of the OR cell reaches half the supply within 10 ns of the later of CLK and the last input, least over vectors 10 and 01 and both timings |
+| `window.camo2_delay_ns` | from the later of CLK and the last input to Y at half the supply in the unforced run, greatest over the OR cell's vectors 10, 01 and 11 and the AND cell's 11, both timings; a Y that never rises counts the whole evaluate |
+| `window.and2_offset_mv` | X less the midpoint of R_AND and R_OR when Y of the AND cell crosses 10% of the supply, in the last run past the margin, at the vector and timing of the least margin |
+| `window.or2_offset_mv` | the same for the OR cell when Y crosses half the supply, in the last run within the margin |
+
+A margin at a search bound is that bound, not a measurement. A cell whose X stays at 0 V with an input high has no net X for the bench to force, and the bench then prints an error and no figure.
+
+`benches/precharge.sp` holds CLK low and both inputs high, puts each personality on its own supply, and prints the supply current of each and the greater as `precharge.camo2_max_na`.
+
+`tests/test_benches.py` runs both decks on behavioural cells whose margins, offsets, delay and currents follow by hand: margins 150 mV with the worst vector on either input, a threshold 2 mV inside and 10 mV past each limit, an output that never rises, a cell without X, and supply currents of 100 nA and 50 nA in both orders.
+
+## Results
+
+The signoff run of 2026-12-20 on the extracted netlists of the layout above (`signoff run signoff/pavise.toml`, the same values as `signoff sim signoff/pavise.toml window --corner sf_025C_1v80 --samples 0` and `--corner fs_025C_1v80`):
+
+| corner | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | delay (ns) | offset AND, OR (mV) |
+|---|---|---|---|---|---|---|
+| fs_025C_1v80 | -40 | 1.60 | -71.5 | -107.6 | 454.94 | -20.8, 1.7 |
+| fs_025C_1v80 | -40 | 1.80 | -12.9 | -56.8 | 79.20 | 0.4, 6.8 |
+| fs_025C_1v80 | -40 | 1.95 | 43.8 | -26.6 | 22.62 | 10.3, 16.5 |
+| fs_025C_1v80 | 27 | 1.60 | 35.9 | -15.8 | 13.41 | 11.2, 17.5 |
+| fs_025C_1v80 | 27 | 1.80 | 124.8 | 33.0 | 4.51 | 9.4, 24.7 |
+| fs_025C_1v80 | 27 | 1.95 | 136.5 | 47.7 | 2.53 | 21.9, 31.4 |
+| fs_025C_1v80 | 125 | 1.60 | 148.2 | 9.6 | 7.66 | 4.2, 64.5 |
+| fs_025C_1v80 | 125 | 1.80 | 164.8 | 26.2 | 4.80 | 31.5, 53.5 |
+| fs_025C_1v80 | 125 | 1.95 | 175.6 | 27.1 | 3.70 | 46.4, 57.0 |
+| sf_025C_1v80 | -40 | 1.60 | 39.8 | 43.8 | 6.11 | -72.5, 7.5 |
+| sf_025C_1v80 | -40 | 1.80 | 53.5 | 83.8 | 2.74 | -68.0, -15.6 |
+| sf_025C_1v80 | -40 | 1.95 | 64.3 | 78.9 | 1.92 | -61.0, -6.7 |
+| sf_025C_1v80 | 27 | 1.60 | 61.3 | 78.9 | 3.61 | -68.5, -10.4 |
+| sf_025C_1v80 | 27 | 1.80 | 74.0 | 74.0 | 2.29 | -64.6, -3.2 |
+| sf_025C_1v80 | 27 | 1.95 | 83.8 | 70.1 | 2.03 | -60.7, 4.9 |
+| sf_025C_1v80 | 125 | 1.60 | 94.5 | 63.3 | 2.79 | -55.9, 10.1 |
+| sf_025C_1v80 | 125 | 1.80 | 106.2 | 59.4 | 2.67 | -56.3, 20.3 |
+| sf_025C_1v80 | 125 | 1.95 | 115.0 | 55.5 | 2.68 | -54.2, 28.4 |
+
+| row | printed by signoff |
+|---|---|
+| window_and2 | -71.4844 mV at fs_025C_1v80, -40 C, 1.6 V; 18 values from -71.484 to 175.59, 2 outside |
+| window_or2 | -107.617 mV at fs_025C_1v80, -40 C, 1.6 V; 18 values from -107.62 to 83.789, 4 outside |
+| stage_delay2 | 454.942 ns at fs_025C_1v80, -40 C, 1.6 V; 18 values from 1.9245 to 454.94, 4 outside |
+| window_and2_mismatch | -194.4743 mV (mean less three standard deviations of 30 samples at tt_025C_1v80); mean 86.9 mV, standard deviation 93.8 mV |
+| window_or2_mismatch | -175.6207 mV; mean 32.3 mV, standard deviation 69.3 mV |
+| precharge_current2 | 22.6045 nA at ff_n40C_1v95, 125 C, both personalities |
+
+signoff's logic check passes both cells at all five corners on the extracted netlists, and so does `python3 cells/pavise_camo2_1/sizing.py --extracted` at reltol 1e-5 (2026-12-20), which stands in for it while signoff's logic decks run at 1e-3. That run also gives the supply current through evaluate, which the comparator draws as long as CLK is high: 67.7 to 157.5 uA a cell, least at ss_100C_1v60 and greatest at ff_n40C_1v95. At sf every point holds, with the least AND margin 39.8 mV and the least OR margin 43.8 mV, both at -40 C and 1.60 V. At fs four points of the OR margin and two of the AND margin fail, all at -40 C or at 1.60 V, and the OR cell takes up to 455 ns.
+
+The fs failures come from the wiring, not from the circuit: the schematic of the same circuit with the header and output pfet at 0.15 um holds every one of the 18 points (candidate `symmetric` below). In the extracted netlist (`build/extracted/pavise_camo_and2_1.spice` from `signoff extract`) input A couples 1.42 fF into R_AND against 0.50 fF into X and 0.46 fF into R_OR, and input B couples 1.38 fF into X against 0.25 fF and 0.17 fF. When the last input rises during evaluate, that charge lifts one follower above its own level, and a follower cannot pull down. At every failing point the worst case is the one with the last input late, and there the lifted follower moves the midpoint past X of the OR cell or lifts X of the AND cell. The generated layout runs the AND replica's output under the A wire for most of the cell. X, R_AND and R_OR are not yet the matched group with equal wiring that design review R14 asks for.
+
+The mismatch rows fail as well. Minimum cascade devices (0.42 by 0.15 um) and a comparator at 0.84 to 1.0 by 0.18 um leave the margins a standard deviation of 69 to 94 mV. Devices up to 1.0 by 0.18 um did not close them (see Also tried); larger ones need a longer gate than a contacted column holds (0.18 um) or folded devices.
+
+## Candidates
+
+Each table below was printed on 2026-12-20 by `python3 cells/pavise_camo2_1/candidates.py NAME`, which runs `benches/window.sp` through `signoff sim --schematic` at sf_025C_1v80 and fs_025C_1v80, with the candidate's netlist in place of the cells' CDL. Every candidate has the header, cascades, replicas, discharge devices, enable, foot, both-high path and precharge of the chosen circuit, with the header and output pfet at 0.15 um.
+
+### Skewed inverter of the method
+
+The first pair sensed X with two low-Vth nfets against a three-device hvt keeper, a fixed switching point. `python3 cells/pavise_camo2_1/sizing.py --extracted` on its extracted netlists at commit 288bb9d (2026-12-20) printed:
+
+| corner | AND 00 10 01 11 | OR 00 10 01 11 | X AND 10 01 11 (V) | X OR 10 01 11 (V) | OR 10 delay (ns) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | pass pass pass pass | pass FAIL FAIL pass | 0.491 0.472 1.001 | 0.659 0.645 1.125 | 9.76 |
+| ss_100C_1v60 | pass pass pass pass | pass FAIL FAIL pass | 0.334 0.315 0.784 | 0.493 0.472 0.901 | 48.42 |
+| ff_n40C_1v95 | pass pass pass pass | pass pass pass pass | 0.607 0.591 1.153 | 0.826 0.809 1.299 | 1.47 |
+| sf_025C_1v80 | pass pass pass pass | pass pass pass pass | 0.602 0.595 1.107 | 0.807 0.792 1.228 | 1.26 |
+| fs_025C_1v80 | pass pass pass pass | pass FAIL FAIL pass | 0.346 0.329 0.889 | 0.526 0.506 1.019 | 214.74 |
+
+X of the AND cell at sf (0.60 V) lies close to X of the OR cell at tt (0.66 V) and above it at ss (0.49 V), so no fixed switching point serves every corner. The window bench needs R_AND and R_OR, so it has no table for this circuit.
+
+### single_stage
+
+Two p-input pairs summed into one nfet mirror whose output is D, tails switched by clock_bar, and a pfet gate load on each replica in place of the second pair input that X has.
+
+| corner | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | delay (ns) | offset AND, OR (mV) |
+|---|---|---|---|---|---|---|
+| sf_025C_1v80 | -40 | 1.6 | 22.3 | 137.5 | 0.69 | -91.2, -38.8 |
+| sf_025C_1v80 | -40 | 1.8 | 10.5 | 151.2 | 0.47 | -110.5, -49.6 |
+| sf_025C_1v80 | -40 | 1.95 | 0.8 | 159.0 | 0.39 | -109.0, -56.1 |
+| sf_025C_1v80 | 27 | 1.6 | 19.3 | 151.2 | 0.56 | -111.2, -44.0 |
+| sf_025C_1v80 | 27 | 1.8 | 8.6 | 163.9 | 0.43 | -128.5, -53.2 |
+| sf_025C_1v80 | 27 | 1.95 | -1.2 | 171.7 | 0.37 | -131.5, -59.6 |
+| sf_025C_1v80 | 125 | 1.6 | 18.4 | 177.5 | 0.50 | -134.0, -52.3 |
+| sf_025C_1v80 | 125 | 1.8 | 10.5 | 190.2 | 0.42 | -148.1, -60.9 |
+| sf_025C_1v80 | 125 | 1.95 | 2.7 | 198.0 | 0.38 | -154.6, -66.6 |
+| fs_025C_1v80 | -40 | 1.6 | 94.5 | 59.4 | 1.62 | 5.8, 40.1 |
+| fs_025C_1v80 | -40 | 1.8 | 92.6 | 96.5 | 0.58 | -6.2, 19.2 |
+| fs_025C_1v80 | -40 | 1.95 | 91.6 | 118.0 | 0.42 | 2.7, 11.0 |
+| fs_025C_1v80 | 27 | 1.6 | 94.5 | 77.0 | 1.65 | -11.8, 33.0 |
+| fs_025C_1v80 | 27 | 1.8 | 93.6 | 111.1 | 0.67 | -21.8, 13.2 |
+| fs_025C_1v80 | 27 | 1.95 | 89.6 | 129.7 | 0.48 | -4.8, 4.6 |
+| fs_025C_1v80 | 125 | 1.6 | 93.6 | 101.4 | 1.91 | -41.2, 26.7 |
+| fs_025C_1v80 | 125 | 1.8 | 91.6 | 136.5 | 0.87 | -52.5, 4.4 |
+| fs_025C_1v80 | 125 | 1.95 | 88.7 | 154.1 | 0.61 | -19.1, -5.1 |
+
+The decision point sits 91 to 155 mV below the midpoint at sf and within 53 mV of it at fs: D rests between the levels of the pairs' tails and the mirror, close to the output inverter's threshold, so the inverter sets the decision.
+
+### symmetric_clocked_tails
+
+The symmetric load of the chosen circuit, with tails switched by clock_bar and a third pair (R_AND against R_OR, drains to VGND) that loads each replica as X is loaded.
+
+| corner | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | delay (ns) | offset AND, OR (mV) |
+|---|---|---|---|---|---|---|
+| sf_025C_1v80 | -40 | 1.6 | 30.1 | 138.5 | 1.12 | -76.5, -44.9 |
+| sf_025C_1v80 | -40 | 1.8 | 41.8 | 134.6 | 0.79 | -74.6, -34.4 |
+| sf_025C_1v80 | -40 | 1.95 | 50.6 | 129.7 | 0.68 | -73.0, -24.9 |
+| sf_025C_1v80 | 27 | 1.6 | 51.6 | 134.6 | 0.99 | -71.3, -30.8 |
+| sf_025C_1v80 | 27 | 1.8 | 63.3 | 130.7 | 0.79 | -70.2, -20.0 |
+| sf_025C_1v80 | 27 | 1.95 | 71.1 | 126.8 | 0.72 | -72.3, -11.5 |
+| sf_025C_1v80 | 125 | 1.6 | 83.8 | 125.8 | 1.03 | -59.5, -8.0 |
+| sf_025C_1v80 | 125 | 1.8 | 94.5 | 122.9 | 0.92 | -60.7, 2.1 |
+| sf_025C_1v80 | 125 | 1.95 | 101.4 | 119.9 | 0.89 | -64.4, 10.4 |
+| fs_025C_1v80 | -40 | 1.6 | -4.1 | 11.5 | 1.70 | 2.1, 8.9 |
+| fs_025C_1v80 | -40 | 1.8 | 19.3 | 0.8 | 9.05 | 22.4, 27.9 |
+| fs_025C_1v80 | -40 | 1.95 | 37.9 | 11.5 | 5.98 | 35.9, 41.1 |
+| fs_025C_1v80 | 27 | 1.6 | 22.3 | -2.1 | 11.33 | 23.7, 29.9 |
+| fs_025C_1v80 | 27 | 1.8 | 45.7 | 9.6 | 7.39 | 42.1, 48.1 |
+| fs_025C_1v80 | 27 | 1.95 | 65.2 | 29.1 | 4.48 | 58.3, 58.6 |
+| fs_025C_1v80 | 125 | 1.6 | 78.9 | 11.5 | 7.74 | 62.6, 64.6 |
+| fs_025C_1v80 | 125 | 1.8 | 100.4 | 34.0 | 4.67 | 81.4, 76.8 |
+| fs_025C_1v80 | 125 | 1.95 | 116.0 | 40.8 | 3.25 | 87.4, 84.9 |
+
+At fs the tails' jump at the rise of CLK lifts X and both replicas above their own levels, and at -40 C and 1.60 V the gap stays closed for tens of nanoseconds.
+
+### symmetric
+
+The chosen comparator on the schematic, with the header and output pfet at 0.15 um.
+
+| corner | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | delay (ns) | offset AND, OR (mV) |
+|---|---|---|---|---|---|---|
+| sf_025C_1v80 | -40 | 1.6 | 38.9 | 132.6 | 0.97 | -76.9, -52.2 |
+| sf_025C_1v80 | -40 | 1.8 | 49.6 | 133.6 | 0.75 | -73.1, -42.7 |
+| sf_025C_1v80 | -40 | 1.95 | 57.4 | 131.6 | 0.67 | -65.6, -33.8 |
+| sf_025C_1v80 | 27 | 1.6 | 62.3 | 128.7 | 0.92 | -63.0, -39.6 |
+| sf_025C_1v80 | 27 | 1.8 | 72.1 | 128.7 | 0.79 | -56.3, -30.6 |
+| sf_025C_1v80 | 27 | 1.95 | 77.9 | 127.7 | 0.74 | -53.9, -23.0 |
+| sf_025C_1v80 | 125 | 1.6 | 96.5 | 119.9 | 0.99 | -46.4, -20.8 |
+| sf_025C_1v80 | 125 | 1.8 | 105.3 | 120.9 | 0.91 | -45.9, -12.2 |
+| sf_025C_1v80 | 125 | 1.95 | 110.2 | 120.9 | 0.88 | -24.2, -5.9 |
+| fs_025C_1v80 | -40 | 1.6 | 78.9 | 91.6 | 0.81 | -25.9, -13.8 |
+| fs_025C_1v80 | -40 | 1.8 | 95.5 | 91.6 | 0.56 | -12.0, -4.1 |
+| fs_025C_1v80 | -40 | 1.95 | 108.2 | 91.6 | 0.47 | -2.3, 5.6 |
+| fs_025C_1v80 | 27 | 1.6 | 106.2 | 84.8 | 0.96 | -20.9, 1.4 |
+| fs_025C_1v80 | 27 | 1.8 | 122.9 | 85.7 | 0.68 | 0.5, 9.6 |
+| fs_025C_1v80 | 27 | 1.95 | 132.6 | 85.7 | 0.58 | 10.0, 18.1 |
+| fs_025C_1v80 | 125 | 1.6 | 143.4 | 72.1 | 1.71 | -20.1, 26.6 |
+| fs_025C_1v80 | 125 | 1.8 | 160.9 | 77.0 | 1.10 | -14.1, 30.7 |
+| fs_025C_1v80 | 125 | 1.95 | 170.7 | 77.0 | 0.87 | 23.8, 38.3 |
+
+Its supply current with every input high during precharge, at ff, 125 C and 1.95 V, is 333.3 nA on the schematic (`python3 cells/pavise_camo2_1/candidates.py symmetric --precharge`), almost all of it the off current of the header and of output_p. At 0.18 um they leave 22.6 nA in the chosen circuit after extraction.
+
+Mismatch of the same schematic, `python3 cells/pavise_camo2_1/candidates.py symmetric --mismatch`:
+
+| figure | mean | standard deviation | least | mean less three deviations |
+|---|---|---|---|---|
+| and2_margin_mv | 57.6 | 75.3 | -175.0 | -168.2 |
+| or2_margin_mv | 96.5 | 80.5 | -76.4 | -145.1 |
+
+### Also tried
+
+Scratch runs that are not kept in the repository also tried a keeper of two or three series pfet_01v8_hvt on Y, which raised the decision point at every corner and failed the OR cell at fs, a skewed output inverter, a shorter mirror diode, wider tails, cascades and replicas at 1.0 by 0.18 um, and a larger comparator. None of them closed both the sf and the fs side, and none brought the mismatch rows near passing.
+
+## Open
+
+| item | state | what it needs |
+|---|---|---|
+| window_and2, window_or2, stage_delay2 at fs | fail on the extracted netlist, see Results | X, R_AND and R_OR drawn as one matched group with the inputs' wiring equal to all three, from the placement work of the dense pair |
+| window_and2_mismatch, window_or2_mismatch | fail, see Results | devices larger than a column takes, or folded devices |
+| width | 54 sites, tapless; drc fails latch-up beside the filler | a second n row or taps of its own |
