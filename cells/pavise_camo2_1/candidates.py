@@ -17,58 +17,46 @@ FIGURES = ["and2_margin_mv", "or2_margin_mv", "camo2_delay_ns", "and2_offset_mv"
 NFET = "sky130_fd_pr__nfet_01v8"
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
-HVT = "sky130_fd_pr__pfet_01v8_hvt"
+
+
+def pairs(x_drain, tail_gate):
+    """X against R_AND and X against R_OR on their own tails, summed crosswise"""
+    return f"""Xtail_and tail_and {tail_gate} VPWR VPB {PFET} w=0.42 l=0.18
+Xtail_or tail_or {tail_gate} VPWR VPB {PFET} w=0.42 l=0.18
+Xpair_and_x {x_drain} X tail_and VPB {PFET} w=1.0 l=0.18
+Xpair_and_replica sum_replica R_AND tail_and VPB {PFET} w=1.0 l=0.18
+Xpair_or_x {x_drain} X tail_or VPB {PFET} w=1.0 l=0.18
+Xpair_or_replica sum_replica R_OR tail_or VPB {PFET} w=1.0 l=0.18
+"""
+
+
+def symmetric_load(source):
+    """both sums into diodes, the X side mirrored up into D and the replica side down"""
+    return f"""Xdiode_x sum_x sum_x {source} VNB {NFET} w=0.84 l=0.18
+Xdiode_replica sum_replica sum_replica {source} VNB {NFET} w=0.84 l=0.18
+Xmirror_x pull_up sum_x {source} VNB {NFET} w=0.84 l=0.18
+Xpull_up_diode pull_up pull_up VPWR VPB {PFET} w=0.84 l=0.18
+Xpull_up D pull_up VPWR VPB {PFET} w=0.84 l=0.18
+Xmirror_replica D sum_replica enable VNB {NFET} w=0.84 l=0.18
+"""
+
 
 # comparator of each candidate: devices after the cascades, replicas and discharge devices
-SINGLE_STAGE = f"""Xtail_and tail_and clock_bar VPWR VPB {PFET} w=0.42 l=0.18
-Xtail_or tail_or clock_bar VPWR VPB {PFET} w=0.42 l=0.18
-Xpair_and_x D X tail_and VPB {PFET} w=1.0 l=0.18
-Xpair_and_replica sum_replica R_AND tail_and VPB {PFET} w=1.0 l=0.18
-Xpair_or_x D X tail_or VPB {PFET} w=1.0 l=0.18
-Xpair_or_replica sum_replica R_OR tail_or VPB {PFET} w=1.0 l=0.18
-Xload_and VPWR R_AND VPWR VPB {PFET} w=1.0 l=0.18
+CANDIDATES = {
+    "single_stage": pairs("D", "clock_bar") + f"""Xload_and VPWR R_AND VPWR VPB {PFET} w=1.0 l=0.18
 Xload_or VPWR R_OR VPWR VPB {PFET} w=1.0 l=0.18
 Xdiode_replica sum_replica sum_replica enable VNB {NFET} w=0.84 l=0.18
 Xmirror_replica D sum_replica enable VNB {NFET} w=0.84 l=0.18
-"""
-SYMMETRIC_CLOCKED = f"""Xtail_and tail_and clock_bar VPWR VPB {PFET} w=0.42 l=0.18
-Xtail_or tail_or clock_bar VPWR VPB {PFET} w=0.42 l=0.18
-Xtail_load tail_load clock_bar VPWR VPB {PFET} w=0.42 l=0.18
-Xpair_and_x sum_x X tail_and VPB {PFET} w=1.0 l=0.18
-Xpair_and_replica sum_replica R_AND tail_and VPB {PFET} w=1.0 l=0.18
-Xpair_or_x sum_x X tail_or VPB {PFET} w=1.0 l=0.18
-Xpair_or_replica sum_replica R_OR tail_or VPB {PFET} w=1.0 l=0.18
+""",
+    "symmetric_clocked_tails": pairs("sum_x", "clock_bar") + f"""Xtail_load tail_load clock_bar VPWR VPB {PFET} w=0.42 l=0.18
 Xload_and VGND R_AND tail_load VPB {PFET} w=1.0 l=0.18
 Xload_or VGND R_OR tail_load VPB {PFET} w=1.0 l=0.18
-Xdiode_x sum_x sum_x VGND VNB {NFET} w=0.84 l=0.18
-Xdiode_replica sum_replica sum_replica VGND VNB {NFET} w=0.84 l=0.18
-Xmirror_x pull_up sum_x VGND VNB {NFET} w=0.84 l=0.18
-Xpull_up_diode pull_up pull_up VPWR VPB {PFET} w=0.84 l=0.18
-Xpull_up D pull_up VPWR VPB {PFET} w=0.84 l=0.18
-Xmirror_replica D sum_replica enable VNB {NFET} w=0.84 l=0.18
-"""
-SYMMETRIC = f"""Xtail_and tail_and VGND VPWR VPB {PFET} w=0.42 l=0.18
-Xtail_or tail_or VGND VPWR VPB {PFET} w=0.42 l=0.18
-Xpair_and_x sum_x X tail_and VPB {PFET} w=1.0 l=0.18
-Xpair_and_replica sum_replica R_AND tail_and VPB {PFET} w=1.0 l=0.18
-Xpair_or_x sum_x X tail_or VPB {PFET} w=1.0 l=0.18
-Xpair_or_replica sum_replica R_OR tail_or VPB {PFET} w=1.0 l=0.18
-Xdiode_x sum_x sum_x foot VNB {NFET} w=0.84 l=0.18
-Xdiode_replica sum_replica sum_replica foot VNB {NFET} w=0.84 l=0.18
-Xmirror_x pull_up sum_x foot VNB {NFET} w=0.84 l=0.18
-Xpull_up_diode pull_up pull_up VPWR VPB {PFET} w=0.84 l=0.18
-Xpull_up D pull_up VPWR VPB {PFET} w=0.84 l=0.18
-Xmirror_replica D sum_replica enable VNB {NFET} w=0.84 l=0.18
-"""
-
-CANDIDATES = {
-    "single_stage": (SINGLE_STAGE, PFET),
-    "symmetric_clocked_tails": (SYMMETRIC_CLOCKED, PFET),
-    "symmetric": (SYMMETRIC, PFET),
+""" + symmetric_load("VGND"),
+    "symmetric": pairs("sum_x", "VGND") + symmetric_load("foot"),
 }
 
 
-def netlist(name, camo, comparator, output_pfet):
+def netlist(name, camo, comparator):
     lines = [f".subckt {name} A B CLK VGND VNB VPB VPWR Y",
              f"Xclock_n clock_bar CLK VGND VNB {NFET} w=0.42 l=0.15",
              f"Xclock_p clock_bar CLK VPWR VPB {PFET} w=0.84 l=0.15",
@@ -89,7 +77,7 @@ def netlist(name, camo, comparator, output_pfet):
               f"Xboth_b both B foot VNB {NFET} w=0.84 l=0.15",
               f"Xprecharge D CLK VPWR VPB {PFET} w=0.84 l=0.15",
               f"Xoutput_n Y D VGND VNB {NFET} w=0.42 l=0.15",
-              f"Xoutput_p Y D VPWR VPB {output_pfet} w=0.84 l=0.15",
+              f"Xoutput_p Y D VPWR VPB {PFET} w=0.84 l=0.15",
               ".ends", ""]
     return "\n".join(lines)
 
@@ -99,9 +87,8 @@ def workspace(candidate):
     shutil.rmtree(folder, ignore_errors=True)
     for part in ["signoff", "benches", "cells", "lef"]:
         shutil.copytree(ROOT / part, folder / part)
-    comparator, output_pfet = CANDIDATES[candidate]
     for cell, camo in (("pavise_camo_and2_1", NFET), ("pavise_camo_or2_1", LVT)):
-        (folder / "cells" / cell / f"{cell}.cdl").write_text(netlist(cell, camo, comparator, output_pfet))
+        (folder / "cells" / cell / f"{cell}.cdl").write_text(netlist(cell, camo, CANDIDATES[candidate]))
     return folder
 
 

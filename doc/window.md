@@ -49,7 +49,7 @@ A margin at a search bound is that bound, not a measurement. A cell whose X stay
 
 `benches/precharge.sp` holds CLK low and both inputs high, puts each personality on its own supply, and prints the supply current of each and the greater as `precharge.camo2_max_na`.
 
-`tests/test_benches.py` runs both decks on behavioural cells whose margins, offsets, delay and currents follow by hand: margins 150 mV with the worst vector on either input, a threshold 2 mV inside and 10 mV past each limit, an output that never rises, a cell without X, and supply currents of 100 nA and 50 nA in both orders.
+`tests/test_benches.py` runs both decks on behavioural cells whose margins, offsets, delay and currents are known in closed form: margins 150 mV with the worst vector on either input, a threshold 2 mV inside and 10 mV past each limit, an output that never rises, a cell without X, and supply currents of 100 nA and 50 nA in both orders.
 
 ## Results
 
