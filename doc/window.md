@@ -207,4 +207,4 @@ Scratch runs that are not kept in the repository also tried a keeper of two or t
 |---|---|---|
 | window_and2, window_or2, stage_delay2 at fs | fail on the extracted netlist, see Results | X, R_AND and R_OR drawn as one matched group with the inputs' wiring equal to all three, from the placement work of the dense pair |
 | window_and2_mismatch, window_or2_mismatch | fail, see Results | devices larger than a column takes, or folded devices |
-| width | 54 sites, tapless; drc fails latch-up beside the filler | a second n row or taps of its own |
+| width | 54 sites, tapless; drc fails latch-up beside the filler, and the case of `tests/test_tracks.py` that fits the widest cell between taps is a listed miss (expected failure) | a second n row or taps of its own |
