@@ -105,7 +105,7 @@ signoff: views bands extract
 # unit tests, then the whole build
 unit: $(PAVISE)
 	ctest --test-dir build/generator --output-on-failure -j $(JOBS)
-	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check tests.test_sizing tests.test_tracks tests.test_benches
+	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check tests.test_sizing tests.test_tracks tests.test_benches tests.test_candidates
 
 test: setup
 	$(call stage,unit,$(MAKE) --no-print-directory unit)

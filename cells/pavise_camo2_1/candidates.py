@@ -42,7 +42,7 @@ Xmirror_replica D sum_replica enable VNB {NFET} w=0.84 l=0.18
 
 
 # comparator of each candidate: devices after the cascades, replicas and discharge devices
-CANDIDATES = {
+COMPARATORS = {
     "single_stage": pairs("D", "clock_bar") + f"""Xload_and VPWR R_AND VPWR VPB {PFET} w=1.0 l=0.18
 Xload_or VPWR R_OR VPWR VPB {PFET} w=1.0 l=0.18
 Xdiode_replica sum_replica sum_replica enable VNB {NFET} w=0.84 l=0.18
@@ -55,12 +55,27 @@ Xload_or VGND R_OR tail_load VPB {PFET} w=1.0 l=0.18
     "symmetric": pairs("sum_x", "VGND") + symmetric_load("foot"),
 }
 
+# the chosen circuit with the header and output pfet at 0.18 um, with the two largest input
+# couplings of its extracted layout, and with X, R_AND and R_OR held low until an input rises
+COUPLINGS = "Ccouple_a A R_AND 1.42f\nCcouple_b B X 1.38f"
+HOLD = f"""Xhold_clock hold CLK hold_low VNB {NFET} w=0.42 l=0.15
+Xhold_a hold_low A VGND VNB {NFET} w=0.42 l=0.15
+Xhold_b hold_low B VGND VNB {NFET} w=0.42 l=0.15
+Xhold_clock_p hold CLK VPWR VPB {PFET} w=0.42 l=0.15
+Xhold_a_p hold_high A VPWR VPB {PFET} w=0.42 l=0.15
+Xhold_b_p hold B hold_high VPB {PFET} w=0.42 l=0.15"""
 
-def netlist(name, camo, comparator):
+CANDIDATES = {name: dict(comparator=comparator) for name, comparator in COMPARATORS.items()}
+CANDIDATES["chosen_coupled"] = dict(comparator=COMPARATORS["symmetric"], length=0.18, extra=COUPLINGS)
+CANDIDATES["chosen_coupled_hold"] = dict(comparator=COMPARATORS["symmetric"], length=0.18,
+                                         extra=COUPLINGS + "\n" + HOLD, held=("X", "R_AND", "R_OR"))
+
+
+def netlist(name, camo, comparator, length=0.15, extra="", held=()):
     lines = [f".subckt {name} A B CLK VGND VNB VPB VPWR Y",
              f"Xclock_n clock_bar CLK VGND VNB {NFET} w=0.42 l=0.15",
              f"Xclock_p clock_bar CLK VPWR VPB {PFET} w=0.84 l=0.15",
-             f"Xheader header clock_bar VPWR VPB {PFET} w=1.0 l=0.15"]
+             f"Xheader header clock_bar VPWR VPB {PFET} w=1.0 l={length}"]
     for side in "ab":
         for stage, model in (("pass", camo), ("and", NFET), ("or", LVT)):
             inner = f"cascade_{side}" if stage == "pass" else f"{stage}_{side}"
@@ -68,7 +83,8 @@ def netlist(name, camo, comparator):
             lines.append(f"X{stage}_{side}1 {inner} {side.upper()} header VNB {model} w=0.42 l=0.15")
             lines.append(f"X{stage}_{side}2 {outer} {inner} header VNB {model} w=0.42 l=0.15")
     for node in ["X", "cascade_a", "cascade_b", "R_AND", "and_a", "and_b", "R_OR", "or_a", "or_b"]:
-        lines.append(f"Xdischarge_{node.lower()} {node} clock_bar VGND VNB {NFET} w=0.42 l=0.15")
+        gate = "hold" if node in held else "clock_bar"
+        lines.append(f"Xdischarge_{node.lower()} {node} {gate} VGND VNB {NFET} w=0.42 l=0.15")
     lines.append(comparator.rstrip())
     lines += [f"Xenable_a enable A foot VNB {NFET} w=0.84 l=0.15",
               f"Xenable_b enable B foot VNB {NFET} w=0.84 l=0.15",
@@ -77,8 +93,10 @@ def netlist(name, camo, comparator):
               f"Xboth_b both B foot VNB {NFET} w=0.84 l=0.15",
               f"Xprecharge D CLK VPWR VPB {PFET} w=0.84 l=0.15",
               f"Xoutput_n Y D VGND VNB {NFET} w=0.42 l=0.15",
-              f"Xoutput_p Y D VPWR VPB {PFET} w=0.84 l=0.15",
-              ".ends", ""]
+              f"Xoutput_p Y D VPWR VPB {PFET} w=0.84 l={length}"]
+    if extra:
+        lines.append(extra)
+    lines += [".ends", ""]
     return "\n".join(lines)
 
 
@@ -88,15 +106,11 @@ def workspace(candidate):
     for part in ["signoff", "benches", "cells", "lef"]:
         shutil.copytree(ROOT / part, folder / part)
     for cell, camo in (("pavise_camo_and2_1", NFET), ("pavise_camo_or2_1", LVT)):
-        (folder / "cells" / cell / f"{cell}.cdl").write_text(netlist(cell, camo, CANDIDATES[candidate]))
+        (folder / "cells" / cell / f"{cell}.cdl").write_text(netlist(cell, camo, **CANDIDATES[candidate]))
     return folder
 
 
-def simulate(folder, arguments):
-    out = folder / "sim"
-    shutil.rmtree(out, ignore_errors=True)
-    result = subprocess.run(["signoff", "sim", "signoff/pavise.toml", "window", "--schematic", "--out", "sim", *arguments],
-                            cwd=folder, capture_output=True, text=True)
+def read_runs(out, note=""):
     rows = []
     for log in sorted(out.glob("spec/window/*/run.log")):
         point = log.parent.name
@@ -107,8 +121,28 @@ def simulate(folder, arguments):
         where = dict(re.findall(r"(temp|vdd|sample)_([-0-9.]+)", point))
         rows.append((point.split("_evaluate")[0], where, {figure: float(values[figure]) for figure in FIGURES}))
     if not rows:
-        sys.exit(f"no runs of the window bench in {out}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        sys.exit(f"no runs of the window bench in {out}{note}")
     return rows
+
+
+def simulate(folder, arguments):
+    out = folder / "sim"
+    shutil.rmtree(out, ignore_errors=True)
+    result = subprocess.run(["signoff", "sim", "signoff/pavise.toml", "window", "--schematic", "--out", "sim", *arguments],
+                            cwd=folder, capture_output=True, text=True)
+    return read_runs(out, f":\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+
+def mismatch_table(rows, count=30):
+    samples = [values for _, where, values in rows if "sample" in where]
+    if len(samples) != count:
+        sys.exit(f"expected {count} mismatch samples, got {len(samples)}")
+    lines = ["| figure | mean | standard deviation | least | mean less three deviations |", "|---|---|---|---|---|"]
+    for figure in ("and2_margin_mv", "or2_margin_mv"):
+        values = [sample[figure] for sample in samples]
+        mean, spread = statistics.mean(values), statistics.stdev(values)
+        lines.append(f"| {figure} | {mean:.1f} | {spread:.1f} | {min(values):.1f} | {mean - 3 * spread:.1f} |")
+    return "\n".join(lines)
 
 
 def main():
@@ -128,14 +162,8 @@ def main():
         print(f"precharge.camo2_max_na = {float(values['camo2_max_na']):.1f} nA")
         return
     if arguments.mismatch:
-        rows = simulate(folder, ["--corner", "tt_025C_1v80", "--samples", "30", "--at", "temp=27", "--at", "vdd=1.8"])
-        samples = [values for _, where, values in rows if "sample" in where]
-        print("| figure | mean | standard deviation | least | mean less three deviations |")
-        print("|---|---|---|---|---|")
-        for figure in ("and2_margin_mv", "or2_margin_mv"):
-            values = [sample[figure] for sample in samples]
-            mean, spread = statistics.mean(values), statistics.stdev(values)
-            print(f"| {figure} | {mean:.1f} | {spread:.1f} | {min(values):.1f} | {mean - 3 * spread:.1f} |")
+        print(mismatch_table(simulate(folder, ["--corner", "tt_025C_1v80", "--samples", "30",
+                                               "--at", "temp=27", "--at", "vdd=1.8"])))
         return
     print("| corner | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | delay (ns) | offset AND, OR (mV) |")
     print("|---|---|---|---|---|---|---|")

@@ -93,7 +93,7 @@ The mismatch rows fail as well. Minimum cascade devices (0.42 by 0.15 um) and a 
 
 ## Candidates
 
-Each table below was printed on 2026-12-20 by `python3 cells/pavise_camo2_1/candidates.py NAME`, which runs `benches/window.sp` through `signoff sim --schematic` at sf_025C_1v80 and fs_025C_1v80, with the candidate's netlist in place of the cells' CDL. Every candidate has the header, cascades, replicas, discharge devices, enable, foot, both-high path and precharge of the chosen circuit, with the header and output pfet at 0.15 um.
+Each table below was printed on 2026-12-20 by `python3 cells/pavise_camo2_1/candidates.py NAME`, which runs `benches/window.sp` through `signoff sim --schematic` at sf_025C_1v80 and fs_025C_1v80, with the candidate's netlist in place of the cells' CDL. Every candidate has the header, cascades, replicas, discharge devices, enable, foot, both-high path and precharge of the chosen circuit, with the header and output pfet at 0.15 um unless its section says otherwise.
 
 ### Skewed inverter of the method
 
@@ -197,6 +197,58 @@ Mismatch of the same schematic, `python3 cells/pavise_camo2_1/candidates.py symm
 | and2_margin_mv | 57.6 | 75.3 | -175.0 | -168.2 |
 | or2_margin_mv | 96.5 | 80.5 | -76.4 | -145.1 |
 
+### chosen_coupled and chosen_coupled_hold
+
+The chosen circuit on the schematic with the two largest input couplings of its layout added as capacitors (A to R_AND 1.42 fF, B to X 1.38 fF), without and with a hold gate. The hold gate is a NAND of CLK and A OR B (three nfets and three pfets at 0.42 by 0.15 um) whose output drives the discharge devices of X, R_AND and R_OR in place of clock_bar, so that these nodes stay at 0 V until an input rises and the input's edge finds them held.
+
+chosen_coupled:
+
+| corner | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | delay (ns) | offset AND, OR (mV) |
+|---|---|---|---|---|---|---|
+| sf_025C_1v80 | -40 | 1.6 | -79.3 | -74.4 | 70.62 | -61.7, 54.6 |
+| sf_025C_1v80 | -40 | 1.8 | 1.8 | -1.2 | 10.02 | -44.3, 29.2 |
+| sf_025C_1v80 | -40 | 1.95 | 56.4 | 49.6 | 3.64 | -67.4, 12.5 |
+| sf_025C_1v80 | 27 | 1.6 | 5.7 | 22.3 | 7.09 | -43.8, 17.3 |
+| sf_025C_1v80 | 27 | 1.8 | 64.3 | 77.9 | 3.11 | -32.3, -1.9 |
+| sf_025C_1v80 | 27 | 1.95 | 77.0 | 95.5 | 2.04 | -62.0, -18.2 |
+| sf_025C_1v80 | 125 | 1.6 | 48.6 | 83.8 | 3.68 | -23.1, -3.5 |
+| sf_025C_1v80 | 125 | 1.8 | 102.3 | 89.6 | 2.43 | -53.2, -10.6 |
+| sf_025C_1v80 | 125 | 1.95 | 110.2 | 85.7 | 1.83 | -37.0, -2.7 |
+| fs_025C_1v80 | -40 | 1.6 | -269.7 | -150.6 | 500.00 | -20.5, -26.7 |
+| fs_025C_1v80 | -40 | 1.8 | -182.8 | -127.1 | 500.00 | -6.6, -3.9 |
+| fs_025C_1v80 | -40 | 1.95 | -116.4 | -101.8 | 500.00 | -7.3, 9.8 |
+| fs_025C_1v80 | 27 | 1.6 | -138.9 | -108.6 | 275.98 | 7.0, 7.2 |
+| fs_025C_1v80 | 27 | 1.8 | -41.2 | -73.4 | 91.67 | 22.4, 20.3 |
+| fs_025C_1v80 | 27 | 1.95 | 28.1 | -41.2 | 36.25 | 22.7, 29.0 |
+| fs_025C_1v80 | 125 | 1.6 | 53.5 | -28.5 | 16.74 | 79.1, 35.0 |
+| fs_025C_1v80 | 125 | 1.8 | 139.5 | 13.5 | 7.49 | 71.9, 42.6 |
+| fs_025C_1v80 | 125 | 1.95 | 182.4 | 42.8 | 3.98 | 21.4, 45.4 |
+
+chosen_coupled_hold:
+
+| corner | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | delay (ns) | offset AND, OR (mV) |
+|---|---|---|---|---|---|---|
+| sf_025C_1v80 | -40 | 1.6 | 39.8 | 127.7 | 1.15 | -73.3, -54.9 |
+| sf_025C_1v80 | -40 | 1.8 | 49.6 | 133.6 | 0.89 | -66.3, -47.3 |
+| sf_025C_1v80 | -40 | 1.95 | 54.5 | 132.6 | 0.78 | -66.1, -36.3 |
+| sf_025C_1v80 | 27 | 1.6 | 62.3 | 123.8 | 1.12 | -65.5, -44.0 |
+| sf_025C_1v80 | 27 | 1.8 | 72.1 | 125.8 | 0.94 | -57.4, -31.8 |
+| sf_025C_1v80 | 27 | 1.95 | 77.0 | 124.8 | 0.87 | -56.9, -20.3 |
+| sf_025C_1v80 | 125 | 1.6 | 96.5 | 115.0 | 1.21 | -54.4, -25.1 |
+| sf_025C_1v80 | 125 | 1.8 | 105.3 | 115.0 | 1.10 | -51.8, -11.4 |
+| sf_025C_1v80 | 125 | 1.95 | 110.2 | 109.2 | 1.05 | -45.5, -0.2 |
+| fs_025C_1v80 | -40 | 1.6 | 66.2 | 71.1 | 1.33 | -20.9, -1.0 |
+| fs_025C_1v80 | -40 | 1.8 | 107.2 | 75.0 | 0.74 | -5.2, 2.6 |
+| fs_025C_1v80 | -40 | 1.95 | 120.9 | 74.0 | 0.56 | 3.6, 10.2 |
+| fs_025C_1v80 | 27 | 1.6 | 116.0 | 64.3 | 1.53 | -16.9, 11.9 |
+| fs_025C_1v80 | 27 | 1.8 | 135.5 | 67.2 | 0.94 | 5.0, 16.5 |
+| fs_025C_1v80 | 27 | 1.95 | 144.3 | 67.2 | 0.73 | 16.2, 23.4 |
+| fs_025C_1v80 | 125 | 1.6 | 153.1 | 48.6 | 3.01 | -16.1, 36.8 |
+| fs_025C_1v80 | 125 | 1.8 | 171.7 | 55.5 | 1.76 | -8.3, 38.0 |
+| fs_025C_1v80 | 125 | 1.95 | 182.4 | 55.5 | 1.29 | 35.7, 44.4 |
+
+The couplings alone fail 7 of the 9 fs points and the two sf points at -40 C and 1.60 or 1.80 V, with no other parasitic in the netlist. With the hold gate all 18 points hold, the least AND margin 39.8 mV and the least OR margin 48.6 mV. Its precharge current is 22.5 nA (`python3 cells/pavise_camo2_1/candidates.py chosen_coupled_hold --precharge`). The generated layout with the hold gate's six devices did not route in any placement tried (scratch searches of several thousand placements, not kept), so the drawn cell does not have it yet.
+
 ### Also tried
 
 Scratch runs that are not kept in the repository also tried a keeper of two or three series pfet_01v8_hvt on Y, which raised the decision point at every corner and failed the OR cell at fs, a skewed output inverter, a shorter mirror diode, wider tails, cascades and replicas at 1.0 by 0.18 um, and a larger comparator. None of them closed both the sf and the fs side, and none brought the mismatch rows near passing.
@@ -205,6 +257,6 @@ Scratch runs that are not kept in the repository also tried a keeper of two or t
 
 | item | state | what it needs |
 |---|---|---|
-| window_and2, window_or2, stage_delay2 at fs | fail on the extracted netlist, see Results | X, R_AND and R_OR drawn as one matched group with the inputs' wiring equal to all three, from the placement work of the dense pair |
+| window_and2, window_or2, stage_delay2 at fs | fail on the extracted netlist, see Results | the hold gate of candidate `chosen_coupled_hold` in a layout that routes, or X, R_AND and R_OR drawn as one matched group with the inputs' wiring equal to all three; both from the placement work of the dense pair |
 | window_and2_mismatch, window_or2_mismatch | fail, see Results | devices larger than a column takes, or folded devices |
 | width | 54 sites, tapless; drc fails latch-up beside the filler, and the case of `tests/test_tracks.py` that fits the widest cell between taps is a listed miss (expected failure) | a second n row or taps of its own |
