@@ -35,17 +35,17 @@ The severities are these.
      - X moves with the supply about four times as fast as a ratioed switching point, so a gate centred at 1.80 V reads the wrong function at ss_100C_1v60 and ff_n40C_1v95.
      - blocks function
      - The window rows hold at 1.60, 1.80 and 1.95 V, ``make window`` covers all three supplies, and the sense stage tracks the supply through the replicas.
-     - The window rows run in signoff at 1.60, 1.80 and 1.95 V at sf and fs on the extracted netlists (``doc/window.md``, signoff run of 2026-12-20): every sf point holds, and fs fails at -40 C and at 1.60 V, pending as ``pavise:spec:window_and2`` and ``pavise:spec:window_or2``. The replicas follow the supply. ``plan:check:make-window`` for the other corners.
+     - The window rows run in signoff at 1.60, 1.80 and 1.95 V at sf and fs on the extracted netlists, and all 18 points hold (``doc/window.md``, signoff run of 2026-12-20): the replicas follow the supply. ``plan:check:make-window`` for the other corners.
    * - R2
      - An OR gate whose X sits just above its switching point passes the margin while Y rises hundreds of nanoseconds late, and three domino levels do not fit one evaluate.
      - blocks the block
      - The block clock is 1 MHz to 10 MHz, a chain holds at most four domino stages, and each stage has 12 ns from the later of CLK and its last input to Y, held by the stage delay rows.
-     - Row stage_delay2 runs in signoff (``benches/window.sp``): 1.9 to 6.1 ns at sf, up to 455 ns at fs, -40 C, 1.60 V, where the OR margin fails (``doc/window.md``, signoff run of 2026-12-20); pending as ``pavise:spec:stage_delay2``. ``plan:block:keyed_match`` for the block.
+     - Row stage_delay2 runs in signoff (``benches/window.sp``) and holds at 1.1 to 5.4 ns over the 18 points (``doc/window.md``, signoff run of 2026-12-20). ``plan:block:keyed_match`` for the block.
    * - R3
      - A gate centred at ss and ff passes CI, while its OR margin at fs and its AND margin at sf are over 100 mV worse.
      - hides a fault
      - sf_025C_1v80 and fs_025C_1v80 are corners of the locked limits, and the window rows run there.
-     - The locked limits, whose five corners signoff's logic check runs for every cell, and the window rows, which run at sf and fs in every CI run; fs fails on the extracted netlist (pending rows ``pavise:spec:window_and2`` and ``pavise:spec:window_or2``, ``doc/window.md``).
+     - The locked limits, whose five corners signoff's logic check runs for every cell, and the window rows, which run at sf and fs in every CI run and hold there (``doc/window.md``).
    * - R4
      - A tapless cell cannot be checked between taps or routed without a tap, and a gap of one or two sites leaves n-wells closer than the kit allows.
      - blocks sign-off
@@ -65,7 +65,7 @@ The severities are these.
      - Inputs from transparent latches stay high through precharge while the discharge devices hold the cascades low, so a gated-off block draws a static current that depends on the personality.
      - blocks function
      - A clocked header, the same device in both personalities, feeds every branch, and the precharge current of each vector is a Liberty leakage state.
-     - The pair has a pfet_01v8 header on clock_bar, and row precharge_current2 passes at 22.6 nA (signoff run of 2026-12-20). Pending row ``plan:view:liberty`` for the leakage states.
+     - The pair has a pfet_01v8 header on clock_bar, and row precharge_current2 passes at 22.7 nA (signoff run of 2026-12-20). Pending row ``plan:view:liberty`` for the leakage states.
    * - R8
      - Pins on a 0.34 um grid in x land at 23 different offsets from the block's 0.46 um tracks, and a contacted gate pitch needs about 0.43 um.
      - blocks the block
@@ -100,22 +100,22 @@ The severities are these.
      - The comparator balances currents, so its decision point sits off the midpoint of R_AND and R_OR by an offset that moved from -50 mV at sf to +89 mV at fs, and fs failed at 1.60 V. Wiring that differs between X and a replica adds 15 to 25 mV.
      - blocks function
      - Two equal pairs summed crosswise, the offset reported beside the margins, and X, R_AND and R_OR drawn as one matched group whose extracted capacitances ``make window`` reports. The margins, offset included, stay the gate.
-     - The pair has two equal pfet pairs summed crosswise into a symmetric load, and ``benches/window.sp`` prints both offsets (``doc/window.md``): -72.5 to +64.5 mV on the extracted netlists at sf and fs. X, R_AND and R_OR are not yet a matched group: the inputs couple up to 1.42 fF into one of them against 0.17 to 0.50 fF into the others, which fails fs (pending ``pavise:spec:window_and2``, ``pavise:spec:window_or2``). ``plan:check:make-window`` reports the capacitances.
+     - The pair has two equal pfet pairs summed crosswise into a symmetric load, and ``benches/window.sp`` prints both offsets: -78.0 to +63.2 mV on the extracted netlists at sf and fs (``doc/window.md``). A hold gate keeps X and the replicas discharged until an input rises, so that the inputs' unequal coupling into their wires does not lift one of them. X, R_AND and R_OR are not yet a matched group (2.61, 5.12 and 1.57 fF extracted); ``plan:check:make-window`` reports the capacitances.
    * - R15
      - At minimum sizes 2 of 30 mismatch samples read 1 in the AND cell, while CI ran the window rows without samples.
      - hides a fault
      - Locked rows at tt_025C_1v80 with 30 samples: the mean less three standard deviations of each margin must be at least 1 mV.
-     - The mismatch rows run in signoff with 30 samples and fail: -194.5 mV and -175.6 mV (signoff run of 2026-12-20, ``doc/window.md``), pending as ``pavise:spec:window_and2_mismatch`` and ``pavise:spec:window_or2_mismatch``; the three-input pair's are pending with that cell.
+     - The mismatch rows run in signoff with 30 samples and fail: -212.1 mV and -114.5 mV (signoff run of 2026-12-20, ``doc/window.md``), pending as ``pavise:spec:window_and2_mismatch`` and ``pavise:spec:window_or2_mismatch``; the three-input pair's are pending with that cell.
    * - R16
      - At the rise of CLK, X and both replicas start at 0 V and an enabled comparator decides on its offset alone. Y can rise to 0.8 V and fall back, which passes the AND margin while the next stage's both-high path discharges its D for good.
      - blocks function
      - The AND margin requires Y below 10% of the supply at every moment of the evaluate, and the comparator must not decide before the replica gap opens.
-     - ``benches/window.sp`` fails the AND margin on any Y above 10% of the supply from the start of the run to the end of the 500 ns evaluate, with X shifted from the start. The comparator's diodes stay on through evaluate and its tails never switch, so it settles before an input enables it (``doc/window.md``).
+     - ``benches/window.sp`` fails the AND margin on any Y above 10% of the supply from the start of the run to the end of the 500 ns evaluate, with X shifted from the start. The comparator's diodes stay on through evaluate, its tails never switch, and the hold gate keeps X and the replicas at 0 V until an input rises, so it settles before an input enables it (``doc/window.md``).
    * - R17
      - With the header left out, a high input draws tens of uA in precharge while evaluate is unchanged, and Liberty characterised from that netlist agrees with it. A both-high path of A and B alone also fights the precharge pfet while latched inputs are high.
      - hides a fault
      - Locked rows precharge_current2 and precharge_current3 hold the supply current under 100 nA with CLK low and every input high at ff, 125 C and 1.95 V, and the header fault names them. The both-high path pulls D through the comparator's clocked foot.
-     - Row precharge_current2 passes in signoff at 22.6 nA (``benches/precharge.sp``), and the fault ``header_left_out`` (header on Y, so it stays on through precharge) fails it in signoff's faults check. The both-high path ends on the clocked foot. ``pavise:spec:precharge_current3`` waits for the three-input pair.
+     - Row precharge_current2 passes in signoff at 22.7 nA (``benches/precharge.sp``), and the fault ``header_left_out`` (the header's gate on VGND, so it stays on through precharge) fails it in signoff's faults check. The both-high path ends on the clocked foot. ``pavise:spec:precharge_current3`` waits for the three-input pair.
    * - R18
      - At least 27 nfets must sit in the p-well and a low-Vth device cannot share diffusion with one of another threshold, so one n row needs 31 sites for the two-input gate, while tapcell at the platform's 14 um leaves 29 to 30 sites in the first and last rows.
      - blocks the block

@@ -233,7 +233,7 @@ class BlockRows(unittest.TestCase):
             faults, checked = pin_faults(self.plan, square, shift)
             self.assertEqual(len(faults), checked, shift)
 
-    # listed miss: the 54-site camouflaged pair fits no gap between taps (plan:width rows of signoff/pending)
+    # listed miss: the 61-site camouflaged pair fits no gap between taps (plan:width rows of signoff/pending)
     @unittest.expectedFailure
     def test_taps_leave_room_for_the_widest_cell(self):
         widest = max(width for width, _, _ in self.cells.values())

@@ -4,6 +4,13 @@
 Xclock_n clock_bar CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xclock_p clock_bar CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 Xheader header clock_bar VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.18
+* hold: X, R_AND and R_OR stay discharged until an input rises
+Xhold_clock hold CLK hold_low VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xhold_a hold_low A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xhold_b hold_low B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xhold_clock_p hold CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xhold_a_p hold_high A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xhold_b_p hold B hold_high VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * cascades into X
 Xpass_a1 cascade_a A header VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xpass_a2 X cascade_a header VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -19,13 +26,13 @@ Xor_a2 R_OR or_a header VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 Xor_b1 or_b B header VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 Xor_b2 R_OR or_b header VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 * discharge
-Xdischarge_x X clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xdischarge_x X hold VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xdischarge_cascade_a cascade_a clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xdischarge_cascade_b cascade_b clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xdischarge_r_and R_AND clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xdischarge_r_and R_AND hold VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xdischarge_and_a and_a clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xdischarge_and_b and_b clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xdischarge_r_or R_OR clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xdischarge_r_or R_OR hold VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xdischarge_or_a or_a clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xdischarge_or_b or_b clock_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * comparator: X against R_AND and X against R_OR, summed crosswise

@@ -45,7 +45,7 @@ The pins sit on li1 track crossings in every flip only when the core origin lies
 
 The cells are tapless, so pavise_tap_1 is placed with `tapcell -tapcell_master pavise_tap_1`. Its distance must lie between 14.72 um and 15 um. Above 15 um a diffusion can be further from a tap of its well than the kit allows. At the sky130hd platform's 14 um, `tapcell` leaves 29 to 30 sites between taps in the first and last rows, and at 14.72 um it leaves 31 sites. `tests/test_tracks.py` floorplans six rows of 120 sites in OpenROAD, sources the track file, and checks both tap distances and the pins in every flip.
 
-The camouflaged cells are 54 sites (24.84 um) wide and tapless, so they fit between taps at no legal tap distance, and no block can use them yet. They wait for a second n device row or taps of their own (`plan:width` rows of `signoff/pending`).
+The camouflaged cells are 61 sites (28.06 um) wide and tapless, so they fit between taps at no legal tap distance, and no block can use them yet. They wait for a second n device row or taps of their own (`plan:width` rows of `signoff/pending`).
 
 ## Other targets
 

@@ -12,7 +12,8 @@ The netlists are `cells/pavise_camo_and2_1/pavise_camo_and2_1.cdl` and `cells/pa
 | header | header, pfet_01v8 on clock_bar | 1.0/0.18 | off | drains of every cascade and replica at VPWR |
 | cascades into X | pass_a1, pass_a2, pass_b1, pass_b2, camouflaged | 0.42/0.15 | discharged | X rises to the level of the personality |
 | replicas | and_a1 to and_b2 (nfet_01v8) into R_AND, or_a1 to or_b2 (nfet_01v8_lvt) into R_OR | 0.42/0.15 | discharged | R_AND and R_OR follow the two levels of X |
-| discharge | nine nfet_01v8 on clock_bar, on X, R_AND, R_OR and the six inner nodes | 0.42/0.15 | on | off |
+| discharge | nine nfet_01v8: on X, R_AND and R_OR gated by hold, on the six inner nodes by clock_bar | 0.42/0.15 | on | off; those on hold turn off when an input rises |
+| hold gate | hold_clock, hold_a, hold_b (nfet), hold_clock_p, hold_a_p, hold_b_p (pfet): hold is NAND of CLK and A OR B | 0.42/0.15 | hold high | hold high until A or B rises, then low |
 | input pairs | pair_and_x, pair_and_replica on tail_and; pair_or_x, pair_or_replica on tail_or; pfet_01v8 | 1.0/0.18 | sum nodes float up, no path to VGND | X against R_AND and X against R_OR, summed crosswise into sum_x and sum_replica |
 | tails | tail_and, tail_or, pfet_01v8 with the gate on VGND | 0.42/0.18 | on, tails at VPWR | on |
 | symmetric load | diode_x, diode_replica, mirror_x to foot; pull_up_diode, pull_up from VPWR | 0.84/0.18 | off, foot off | D is pulled up by the X side and down by the replica side |
@@ -22,16 +23,17 @@ The netlists are `cells/pavise_camo_and2_1/pavise_camo_and2_1.cdl` and `cells/pa
 | precharge | precharge on CLK | 0.84/0.15 | D high | off |
 | output | output_n, output_p | 0.42/0.15, 0.84/0.18 | Y low | Y rises when D falls |
 
-The cell has 44 devices, 30 nfets and 14 pfets, and no keeper. While X is below the midpoint of R_AND and R_OR, the X side of the pairs carries more current than the replica side, and the pull-up mirror holds D high. While no input is high, mirror_replica is off and the pull-up alone holds D.
+The cell has 50 devices, 33 nfets and 17 pfets, and no keeper. While X is below the midpoint of R_AND and R_OR, the X side of the pairs carries more current than the replica side, and the pull-up mirror holds D high. While no input is high, mirror_replica is off and the pull-up alone holds D.
 
 Design points:
 
 - The tails are always on. A tail switched by clock_bar floats down during precharge and jumps when evaluate starts, which kicks X and the replicas through the gate capacitance of the pairs and hides the gap at low levels (candidate `symmetric_clocked_tails`). With the tails on, the diodes and mirror_x go to the clocked foot, so that no current flows during precharge.
 - The symmetric load balances the two summed currents at any level of D, so the inverter's threshold does not set the decision point. With one nfet mirror into D, the decision point moved with the output inverter's threshold, from 91 to 155 mV below the midpoint at sf to within 53 mV of it at fs (candidate `single_stage`).
 - The diodes stay on during evaluate while mirror_replica waits for an input through the enable devices, so that a late input finds the comparator settled.
+- The hold gate keeps X, R_AND and R_OR at 0 V until an input rises. An input that rises during evaluate couples charge into the wires of X and the replicas that lie beside its own, unequally in a generated layout, and a follower lifted above its level cannot pull down. Held at the input's edge, the nodes lose that charge (candidates `chosen_coupled` and `chosen_coupled_hold` below).
 - The header and output_p are 0.18 um long. At 0.15 um their off current at ff, 125 C and 1.95 V put the precharge current above the 100 nA of row precharge_current2 (candidate `symmetric` below).
 
-The layout is 54 sites (24.84 um) wide and 126.68 um2 in signoff's lvs figure. The n row holds the output nfet and the AND replicas, the cascades into X between empty columns, the OR replicas, the foot and clock nfets, the diodes, and the mirror, enable and both-high devices. Camouflaged and low-Vth devices keep an empty column from every other kind (lvtn.3b).
+The layout is 61 sites (28.06 um) wide and 143.11 um2 in signoff's lvs figure. The n row holds the diodes, the foot and clock nfets, the mirror, enable and both-high devices, the output nfet and the AND replicas, the hold gate, the cascades into X between empty columns, and the OR replicas. Camouflaged and low-Vth devices keep an empty column from every other kind (lvtn.3b). The placement comes from a search over the order of the device chains and the columns of the p row, with the generator's router as the judge of each (scratch runs, not kept).
 
 ## Benches
 
@@ -53,7 +55,45 @@ A margin at a search bound is that bound, not a measurement. A cell whose X stay
 
 ## Results
 
-The signoff run of 2026-12-20 on the extracted netlists of the layout above (`signoff run signoff/pavise.toml`, the same values as `signoff sim signoff/pavise.toml window --corner sf_025C_1v80 --samples 0` and `--corner fs_025C_1v80`):
+The signoff run of 2026-12-20 on the extracted netlists of the layout above (`signoff run signoff/pavise.toml`):
+
+| corner | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | delay (ns) | offset AND, OR (mV) |
+|---|---|---|---|---|---|---|
+| fs_025C_1v80 | -40 | 1.60 | 74.0 | 47.7 | 3.86 | -15.8, 11.9 |
+| fs_025C_1v80 | -40 | 1.80 | 90.6 | 75.0 | 1.48 | -4.0, 6.6 |
+| fs_025C_1v80 | -40 | 1.95 | 104.3 | 72.1 | 1.12 | 5.7, 14.1 |
+| fs_025C_1v80 | 27 | 1.60 | 98.4 | 56.4 | 3.12 | -8.8, 24.0 |
+| fs_025C_1v80 | 27 | 1.80 | 116.0 | 63.3 | 1.79 | 9.7, 24.4 |
+| fs_025C_1v80 | 27 | 1.95 | 127.7 | 61.3 | 1.44 | 19.2, 30.5 |
+| fs_025C_1v80 | 125 | 1.60 | 134.6 | 28.1 | 5.43 | 0.5, 63.2 |
+| fs_025C_1v80 | 125 | 1.80 | 152.1 | 42.8 | 3.44 | 12.1, 55.8 |
+| fs_025C_1v80 | 125 | 1.95 | 163.9 | 46.7 | 2.65 | 37.1, 57.1 |
+| sf_025C_1v80 | -40 | 1.60 | 27.1 | 95.5 | 2.20 | -78.0, -21.9 |
+| sf_025C_1v80 | -40 | 1.80 | 39.8 | 95.5 | 1.64 | -72.9, -15.7 |
+| sf_025C_1v80 | -40 | 1.95 | 50.6 | 90.6 | 1.50 | -67.4, -6.6 |
+| sf_025C_1v80 | 27 | 1.60 | 45.7 | 91.6 | 1.95 | -74.0, -11.6 |
+| sf_025C_1v80 | 27 | 1.80 | 58.4 | 87.7 | 1.63 | -70.9, -1.8 |
+| sf_025C_1v80 | 27 | 1.95 | 68.2 | 84.8 | 1.66 | -66.9, 5.6 |
+| sf_025C_1v80 | 125 | 1.60 | 76.0 | 82.8 | 2.02 | -64.1, 7.7 |
+| sf_025C_1v80 | 125 | 1.80 | 88.7 | 79.9 | 1.91 | -60.2, 17.0 |
+| sf_025C_1v80 | 125 | 1.95 | 97.5 | 76.0 | 2.02 | -59.5, 25.0 |
+
+| row | printed by signoff |
+|---|---|
+| window_and2 | met, 27.1 mV at sf_025C_1v80, -40 C, 1.60 V |
+| window_or2 | met, 28.1 mV at fs_025C_1v80, 125 C, 1.60 V |
+| stage_delay2 | met, 5.43 ns at fs_025C_1v80, 125 C, 1.60 V |
+| window_and2_mismatch | -212.0847 mV (mean less three standard deviations of 30 samples at tt_025C_1v80); mean 57.5 mV, standard deviation 89.9 mV |
+| window_or2_mismatch | -114.5272 mV; mean 83.0 mV, standard deviation 65.8 mV |
+| precharge_current2 | met, 22.6855 nA at ff_n40C_1v95, 125 C, both personalities |
+
+Every one of the 18 CI points holds. The offset runs from -78.0 mV (AND cell, sf, -40 C, 1.60 V) to +63.2 mV (OR cell, fs, 125 C, 1.60 V). signoff's logic check passes both cells at all five corners on the extracted netlists, and so does `python3 cells/pavise_camo2_1/sizing.py --extracted` at reltol 1e-5 (2026-12-20), which stands in for it while signoff's logic decks run at 1e-3. That run also gives the supply current through evaluate, which the comparator draws as long as CLK is high: 65.7 to 154.0 uA a cell, least at ss_100C_1v60 and greatest at ff_n40C_1v95.
+
+The mismatch rows fail. Minimum cascade devices (0.42 by 0.15 um) and a comparator at 0.84 to 1.0 by 0.18 um leave the margins a standard deviation of 66 to 90 mV. Devices up to 1.0 by 0.18 um did not close them on the schematic (see Also tried); larger ones need a longer gate than a contacted column holds (0.18 um) or folded devices.
+
+### First layout, without the hold gate
+
+The first layout of the same comparator had no hold gate, 44 devices and 54 sites. The signoff run of 2026-12-20 at commit 12a1acd printed:
 
 | corner | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | delay (ns) | offset AND, OR (mV) |
 |---|---|---|---|---|---|---|
@@ -81,15 +121,10 @@ The signoff run of 2026-12-20 on the extracted netlists of the layout above (`si
 | window_and2 | -71.4844 mV at fs_025C_1v80, -40 C, 1.6 V; 18 values from -71.484 to 175.59, 2 outside |
 | window_or2 | -107.617 mV at fs_025C_1v80, -40 C, 1.6 V; 18 values from -107.62 to 83.789, 4 outside |
 | stage_delay2 | 454.942 ns at fs_025C_1v80, -40 C, 1.6 V; 18 values from 1.9245 to 454.94, 4 outside |
-| window_and2_mismatch | -194.4743 mV (mean less three standard deviations of 30 samples at tt_025C_1v80); mean 86.9 mV, standard deviation 93.8 mV |
+| window_and2_mismatch | -194.4743 mV; mean 86.9 mV, standard deviation 93.8 mV |
 | window_or2_mismatch | -175.6207 mV; mean 32.3 mV, standard deviation 69.3 mV |
-| precharge_current2 | 22.6045 nA at ff_n40C_1v95, 125 C, both personalities |
 
-signoff's logic check passes both cells at all five corners on the extracted netlists, and so does `python3 cells/pavise_camo2_1/sizing.py --extracted` at reltol 1e-5 (2026-12-20), which stands in for it while signoff's logic decks run at 1e-3. That run also gives the supply current through evaluate, which the comparator draws as long as CLK is high: 67.7 to 157.5 uA a cell, least at ss_100C_1v60 and greatest at ff_n40C_1v95. At sf every point holds, with the least AND margin 39.8 mV and the least OR margin 43.8 mV, both at -40 C and 1.60 V. At fs four points of the OR margin and two of the AND margin fail, all at -40 C or at 1.60 V, and the OR cell takes up to 455 ns.
-
-The fs failures come from the wiring, not from the circuit: the schematic of the same circuit with the header and output pfet at 0.15 um holds every one of the 18 points (candidate `symmetric` below). In the extracted netlist (`build/extracted/pavise_camo_and2_1.spice` from `signoff extract`) input A couples 1.42 fF into R_AND against 0.50 fF into X and 0.46 fF into R_OR, and input B couples 1.38 fF into X against 0.25 fF and 0.17 fF. When the last input rises during evaluate, that charge lifts one follower above its own level, and a follower cannot pull down. At every failing point the worst case is the one with the last input late, and there the lifted follower moves the midpoint past X of the OR cell or lifts X of the AND cell. The generated layout runs the AND replica's output under the A wire for most of the cell. X, R_AND and R_OR are not yet the matched group with equal wiring that design review R14 asks for.
-
-The mismatch rows fail as well. Minimum cascade devices (0.42 by 0.15 um) and a comparator at 0.84 to 1.0 by 0.18 um leave the margins a standard deviation of 69 to 94 mV. Devices up to 1.0 by 0.18 um did not close them (see Also tried); larger ones need a longer gate than a contacted column holds (0.18 um) or folded devices.
+Its fs failures came from the wiring. In its extracted netlist input A coupled 1.42 fF into R_AND against 0.50 fF into X and 0.46 fF into R_OR, and input B 1.38 fF into X against 0.25 fF and 0.17 fF. At every failing point the worst case was the one with the last input late, where the charge of the input's edge lifted one follower above its own level. In the drawn layout A couples 0.40 fF into R_AND against 0.08 fF into X, and B 0.43 fF into X against 0.17 fF into R_AND (`build/extracted/pavise_camo_and2_1.spice` from `signoff extract`), and the hold gate takes that charge.
 
 ## Candidates
 
@@ -188,7 +223,7 @@ The chosen comparator on the schematic, with the header and output pfet at 0.15 
 | fs_025C_1v80 | 125 | 1.8 | 160.9 | 77.0 | 1.10 | -14.1, 30.7 |
 | fs_025C_1v80 | 125 | 1.95 | 170.7 | 77.0 | 0.87 | 23.8, 38.3 |
 
-Its supply current with every input high during precharge, at ff, 125 C and 1.95 V, is 333.3 nA on the schematic (`python3 cells/pavise_camo2_1/candidates.py symmetric --precharge`), almost all of it the off current of the header and of output_p. At 0.18 um they leave 22.6 nA in the chosen circuit after extraction.
+Its supply current with every input high during precharge, at ff, 125 C and 1.95 V, is 333.3 nA on the schematic (`python3 cells/pavise_camo2_1/candidates.py symmetric --precharge`), almost all of it the off current of the header and of output_p. At 0.18 um they leave 22.7 nA in the drawn cell after extraction.
 
 Mismatch of the same schematic, `python3 cells/pavise_camo2_1/candidates.py symmetric --mismatch`:
 
@@ -247,7 +282,7 @@ chosen_coupled_hold:
 | fs_025C_1v80 | 125 | 1.8 | 171.7 | 55.5 | 1.76 | -8.3, 38.0 |
 | fs_025C_1v80 | 125 | 1.95 | 182.4 | 55.5 | 1.29 | 35.7, 44.4 |
 
-The couplings alone fail 7 of the 9 fs points and the two sf points at -40 C and 1.60 or 1.80 V, with no other parasitic in the netlist. With the hold gate all 18 points hold, the least AND margin 39.8 mV and the least OR margin 48.6 mV. Its precharge current is 22.5 nA (`python3 cells/pavise_camo2_1/candidates.py chosen_coupled_hold --precharge`). The generated layout with the hold gate's six devices did not route in any placement tried (scratch searches of several thousand placements, not kept), so the drawn cell does not have it yet.
+The couplings alone fail 7 of the 9 fs points and the two sf points at -40 C and 1.60 or 1.80 V, with no other parasitic in the netlist. With the hold gate all 18 points hold, the least AND margin 39.8 mV and the least OR margin 48.6 mV. Its precharge current is 22.5 nA (`python3 cells/pavise_camo2_1/candidates.py chosen_coupled_hold --precharge`). The drawn cell has this gate.
 
 ### Also tried
 
@@ -257,6 +292,6 @@ Scratch runs that are not kept in the repository also tried a keeper of two or t
 
 | item | state | what it needs |
 |---|---|---|
-| window_and2, window_or2, stage_delay2 at fs | fail on the extracted netlist, see Results | the hold gate of candidate `chosen_coupled_hold` in a layout that routes, or X, R_AND and R_OR drawn as one matched group with the inputs' wiring equal to all three; both from the placement work of the dense pair |
 | window_and2_mismatch, window_or2_mismatch | fail, see Results | devices larger than a column takes, or folded devices |
-| width | 54 sites, tapless; drc fails latch-up beside the filler, and the case of `tests/test_tracks.py` that fits the widest cell between taps is a listed miss (expected failure) | a second n row or taps of its own |
+| width | 61 sites, tapless; drc fails latch-up beside the filler, and the case of `tests/test_tracks.py` that fits the widest cell between taps is a listed miss (expected failure) | a second n row or taps of its own |
+| matched group | X, R_AND and R_OR carry 2.61, 5.12 and 1.57 fF of extracted capacitance in the drawn layout, and the offset carries the difference | the placement work of the dense pair |
