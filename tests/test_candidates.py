@@ -61,9 +61,9 @@ class MismatchTable(unittest.TestCase):
 
 
 class Netlists(unittest.TestCase):
-    def test_chosen_comparator_is_the_cells_netlist(self):
+    def test_chosen_is_the_cells_netlist(self):
         for cell, camo in (("pavise_camo_and2_1", candidates.NFET), ("pavise_camo_or2_1", candidates.LVT)):
-            built = candidates.netlist(cell, camo, candidates.COMPARATORS["symmetric"], length=0.18)
+            built = candidates.netlist(cell, camo, **candidates.CANDIDATES["chosen"])
             drawn = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
             devices = lambda text: sorted(line for line in text.splitlines() if line.startswith("X"))
             self.assertEqual(devices(built), devices(drawn), cell)

@@ -55,8 +55,8 @@ Xload_or VGND R_OR tail_load VPB {PFET} w=1.0 l=0.18
     "symmetric": pairs("sum_x", "VGND") + symmetric_load("foot"),
 }
 
-# the chosen circuit with the header and output pfet at 0.18 um, with the two largest input
-# couplings of its extracted layout, and with X, R_AND and R_OR held low until an input rises
+# the drawn circuit: header and output pfet at 0.18 um, X, R_AND and R_OR held low until an
+# input rises; and the comparator with the two largest input couplings of its first layout
 COUPLINGS = "Ccouple_a A R_AND 1.42f\nCcouple_b B X 1.38f"
 HOLD = f"""Xhold_clock hold CLK hold_low VNB {NFET} w=0.42 l=0.15
 Xhold_a hold_low A VGND VNB {NFET} w=0.42 l=0.15
@@ -66,6 +66,7 @@ Xhold_a_p hold_high A VPWR VPB {PFET} w=0.42 l=0.15
 Xhold_b_p hold B hold_high VPB {PFET} w=0.42 l=0.15"""
 
 CANDIDATES = {name: dict(comparator=comparator) for name, comparator in COMPARATORS.items()}
+CANDIDATES["chosen"] = dict(comparator=COMPARATORS["symmetric"], length=0.18, extra=HOLD, held=("X", "R_AND", "R_OR"))
 CANDIDATES["chosen_coupled"] = dict(comparator=COMPARATORS["symmetric"], length=0.18, extra=COUPLINGS)
 CANDIDATES["chosen_coupled_hold"] = dict(comparator=COMPARATORS["symmetric"], length=0.18,
                                          extra=COUPLINGS + "\n" + HOLD, held=("X", "R_AND", "R_OR"))
