@@ -118,8 +118,6 @@ foreach timing 0 1
       if or_x_end lt 0.05
         let const.missing = 1
       end
-    end
-    if $vector gt 0
       meas tran or_peak max v(yor) from=$&last to=$&tend
       let delay = evaluate
       if or_peak gt half
