@@ -40,6 +40,7 @@ struct GateContact {
     const Device* lower = nullptr;  // n device below the pad
     const Device* upper = nullptr;  // p device above the pad
     int row = -1;
+    Coord shift = 0;  // pad centre left or right of the gate
 };
 
 struct PolyPiece {
@@ -340,12 +341,18 @@ private:
         return true;
     }
 
+    Coord pad_half_x() const { return rule("contact_size") / 2 + rule("poly_contact_enclosure"); }
+
+    // pads of neighbouring columns stand this far apart only if one steps aside
+    Coord pad_step() const {
+        return std::max<Coord>(0, rule("poly_spacing") - (tech_.site_width - 2 * pad_half_x()));
+    }
+
     std::vector<Rect> poly_of(const GateContact& contact, int row) const {
-        Coord x = gate_x(contact.column);
+        Coord x = gate_x(contact.column) + contact.shift;
         Coord y = tech_.track_y(row);
-        Coord pad_half_x = rule("contact_size") / 2 + rule("poly_contact_enclosure");
         Coord pad_half_y = rule("contact_size") / 2 + rule("poly_contact_enclosure_one_direction");
-        std::vector<Rect> pieces{around(x, y, pad_half_x, pad_half_y)};
+        std::vector<Rect> pieces{around(x, y, pad_half_x(), pad_half_y)};
         if (contact.lower) {
             Rect gate = channel(*contact.lower);
             pieces.push_back({gate.x1, gate.y1 - rule("gate_endcap"), gate.x2, y});
@@ -364,7 +371,7 @@ private:
     }
 
     bool row_fits(const GateContact& contact, int row, const std::vector<PolyPiece>& poly, size_t owner) const {
-        Coord x = gate_x(contact.column);
+        Coord x = gate_x(contact.column) + contact.shift;
         Coord y = tech_.track_y(row);
         Coord half = rule("contact_size") / 2;
         Rect licon = around(x, y, half, half);
@@ -412,6 +419,7 @@ private:
         std::vector<PolyPiece> poly;
         long long tries = 0;
         const long long try_limit = 200000;
+        std::vector<Coord> shifts{0};
         std::function<bool(size_t)> assign = [&](size_t index) -> bool {
             if (index == contacts.size()) return true;
             GateContact& contact = contacts[index];
@@ -419,20 +427,31 @@ private:
             for (int row = 1; row + 1 < tech_.tracks; ++row) rows.push_back(row);
             if (!contact.lower) std::reverse(rows.begin(), rows.end());
             for (int row : rows) {
-                if (++tries > try_limit) return false;
-                if (!row_fits(contact, row, poly, index)) continue;
-                size_t mark = poly.size();
-                for (const Rect& piece : poly_of(contact, row)) poly.push_back({piece, static_cast<int>(index)});
-                placed_pads_.push_back(li_pad(contact, row));
-                contact.row = row;
-                if (assign(index + 1)) return true;
-                poly.resize(mark);
-                placed_pads_.pop_back();
-                contact.row = -1;
+                for (Coord shift : shifts) {
+                    if (++tries > try_limit) return false;
+                    contact.shift = shift;
+                    if (!row_fits(contact, row, poly, index)) continue;
+                    size_t mark = poly.size();
+                    for (const Rect& piece : poly_of(contact, row)) poly.push_back({piece, static_cast<int>(index)});
+                    placed_pads_.push_back(li_pad(contact, row));
+                    contact.row = row;
+                    if (assign(index + 1)) return true;
+                    poly.resize(mark);
+                    placed_pads_.pop_back();
+                    contact.row = -1;
+                }
             }
+            contact.shift = 0;
             return false;
         };
-        if (!assign(0)) {
+        // stepped pads only where centred ones find no rows, so placed cells stay as drawn
+        bool placed = assign(0);
+        if (!placed && pad_step() > 0) {
+            tries = 0;
+            shifts = {0, -pad_step(), pad_step()};
+            placed = assign(0);
+        }
+        if (!placed) {
             std::string where;
             for (const GateContact& contact : contacts) {
                 if (contact.row < 0) {
@@ -446,7 +465,8 @@ private:
         Coord half = rule("contact_size") / 2;
         for (const GateContact& contact : contacts) {
             for (const Rect& piece : poly_of(contact, contact.row)) cell_.shapes.push_back({"poly", piece});
-            cell_.shapes.push_back({"polycont", around(gate_x(contact.column), tech_.track_y(contact.row), half, half)});
+            cell_.shapes.push_back(
+                {"polycont", around(gate_x(contact.column) + contact.shift, tech_.track_y(contact.row), half, half)});
             Rect pad = li_pad(contact, contact.row);
             cell_.shapes.push_back({"locali", pad});
             conductor(li1, pad, cell_.net(contact.net), new_terminal());

@@ -71,6 +71,35 @@ std::string rule_name(const std::string& key) { return tech().rules.at(key).name
 
 const std::vector<std::string> small_cells{"inverter.stick", "nand2.stick", "camo-pair.stick"};
 
+// poly pads as drawn around each contact
+std::vector<Rect> pads_of(const Cell& cell)
+{
+    std::vector<Rect> pads;
+    for (const Rect& contact : shapes_of(cell, "polycont")) {
+        Rect pad = contact;
+        pad.x1 -= tech().rule("poly_contact_enclosure");
+        pad.x2 += tech().rule("poly_contact_enclosure");
+        pad.y1 -= tech().rule("poly_contact_enclosure_one_direction");
+        pad.y2 += tech().rule("poly_contact_enclosure_one_direction");
+        pads.push_back(pad);
+    }
+    return pads;
+}
+
+// pad centre minus its gate's x
+Coord step_of(const Rect& contact)
+{
+    const Coord x = centre_x(contact);
+    const Coord column = (x + tech().site_width / 2) / tech().site_width;
+    return x - column * tech().site_width;
+}
+
+Coord pad_step()
+{
+    const Coord pad_width = tech().rule("contact_size") + 2 * tech().rule("poly_contact_enclosure");
+    return std::max<Coord>(0, tech().rule("poly_spacing") - (tech().site_width - pad_width));
+}
+
 }  // namespace
 
 // geometry
@@ -113,7 +142,7 @@ TEST_CASE("diffusion contacts sit on the site tracks", "[placer]")
     }
 }
 
-TEST_CASE("every gate has one poly contact on a track row, two rows clear of the next column's", "[placer]")
+TEST_CASE("every gate has one poly contact on a track row, on its gate in the cells that need no step", "[placer]")
 {
     for (const std::string& name : small_cells) {
         INFO(name);
@@ -134,13 +163,70 @@ TEST_CASE("every gate has one poly contact on a track row, two rows clear of the
         for (const auto& [column, nets] : gates) {
             INFO("column " << column);
             CHECK(rows[column].size() == nets.size());
-            if (!gates.count(column + 1))
-                continue;
-            for (Coord here : rows[column])
-                for (Coord next : rows[column + 1])
-                    CHECK(std::abs(here - next) >= 2);
         }
     }
+}
+
+TEST_CASE("poly pads of different contacts keep the poly spacing", "[placer]")
+{
+    std::vector<std::string> names = small_cells;
+    names.push_back("transmission-mux2.stick");
+    names.push_back("crossed-four-columns.stick");
+    for (const std::string& name : names) {
+        INFO(name);
+        const Placed placed(cases + name);
+        const std::vector<Rect> pads = pads_of(placed.cell);
+        for (size_t i = 0; i < pads.size(); ++i)
+            for (size_t j = i + 1; j < pads.size(); ++j)
+                CHECK(gap(pads[i], pads[j]) >= tech().rule("poly_spacing"));
+    }
+}
+
+TEST_CASE("crossed transmission gates at drive width place with pads stepped off their gates", "[placer]")
+{
+    // nfet 0.65 and pfet 1.0 leave six contact rows; centred pads of neighbouring columns need eight
+    REQUIRE(pad_step() > 0);
+    Placed placed(cases + "transmission-mux2.stick");
+
+    const std::vector<Rect> contacts = shapes_of(placed.cell, "polycont");
+    CHECK(contacts.size() == 5);
+    int stepped = 0;
+    for (const Rect& contact : contacts) {
+        INFO("contact at " << centre_x(contact) << ", " << centre_y(contact));
+        CHECK(on_track_row(centre_y(contact)));
+        const Coord step = step_of(contact);
+        CHECK((step == 0 || step == pad_step() || step == -pad_step()));
+        stepped += step != 0;
+    }
+    CHECK(stepped > 0);
+    CHECK_NOTHROW(route_cell(placed.cell));
+}
+
+TEST_CASE("the transmission-gate pair places and routes at every width of the review's table", "[placer]")
+{
+    // nfet widths by pfet widths, in grid units
+    for (const Coord n_width : {84, 110, 130, 152}) {
+        for (const Coord p_width : {140, 160, 180, 200, 230}) {
+            INFO("nfet " << tech().um(n_width) << " um, pfet " << tech().um(p_width) << " um");
+            Stick stick = load_stick(cases + "transmission-mux2.stick", tech());
+            for (Device& device : stick.devices)
+                device.width = device.row == Row::n ? n_width : p_width;
+            CHECK_NOTHROW([&] {
+                Cell cell = place(stick, tech());
+                route_cell(cell);
+            }());
+        }
+    }
+}
+
+TEST_CASE("four columns of crossed gates place up to five contact rows and are refused at four", "[placer]")
+{
+    CHECK_NOTHROW(Placed(cases + "crossed-four-columns.stick"));
+
+    const Stick stick = load_stick(cases + "crossed-four-columns-wide.stick", tech());
+    REQUIRE_THROWS_MATCHES(place(stick, tech()), LayoutError,
+                           MessageMatches(ContainsSubstring("no legal row for the gate contact of column") &&
+                                          ContainsSubstring("spread the columns")));
 }
 
 TEST_CASE("neighbouring devices share one contact stack", "[placer]")

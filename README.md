@@ -26,7 +26,7 @@ Sign-off is the command `signoff`, installed on the machine (`signoff help`); th
 | pavise_tap_1 | n-well and substrate taps | `cells/pavise_tap_1/pavise_tap_1.stick` |
 | pavise_fill_1 | one-site filler | `cells/pavise_fill_1/pavise_fill_1.stick` |
 
-The template (`tech/template.toml`) fixes the row height and its horizontal tracks, the site pavise_site, the rails, the n-well edge, the implant bands and every design rule that the placer and router obey, each with the kit's rule name. The CDL and Verilog of each cell are written from the circuit in `cells/NAME/`.
+The template (`tech/template.toml`) fixes the row height and its horizontal tracks, the site pavise_site, the rails, the n-well edge, the implant bands and every design rule that the placer and router obey, each with the kit's rule name. The CDL and Verilog of each cell are written from the circuit in `cells/NAME/`. The placer's rules for gate contacts and the router's own cases are in `doc/generator.md`.
 
 ## Using the library in a block
 
