@@ -23,12 +23,13 @@ stage = @start=$$(date +%s.%N); $(2) || exit 1; \
 LEF = $(CELLS:%=build/lef/%.lef) build/lef/pavise_site.lef
 TRACKS = build/tech/pavise_tracks.tcl
 
-.PHONY: all setup test unit generator layout views bands extract signoff lef router bench-generator sizing clean
+.PHONY: all setup test unit generator layout views bands extract signoff area lef router bench-generator sizing clean
 .DELETE_ON_ERROR:
 
 define build
 	$(call stage,views,$(MAKE) --no-print-directory views bands extract)
 	$(call stage,signoff,$(MAKE) --no-print-directory signoff)
+	$(MAKE) --no-print-directory area
 endef
 
 all: setup
@@ -102,10 +103,14 @@ extract: $(GDS) $(LEF)
 signoff: views bands extract
 	signoff run signoff/pavise.toml
 
+# area of each cell beside its kit counterpart, from the last signoff run
+area:
+	python3 checks/area.py
+
 # unit tests, then the whole build
 unit: $(PAVISE)
 	ctest --test-dir build/generator --output-on-failure -j $(JOBS)
-	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check tests.test_sizing tests.test_tracks tests.test_benches tests.test_candidates
+	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check tests.test_sizing tests.test_tracks tests.test_benches tests.test_candidates tests.test_area tests.test_glitch
 
 test: setup
 	$(call stage,unit,$(MAKE) --no-print-directory unit)

@@ -23,10 +23,13 @@ Sign-off is the command `signoff`, installed on the machine (`signoff help`); th
 |---|---|---|
 | pavise_camo_and2_1 | camouflaged domino AND2, pass devices nfet_01v8; circuit in `doc/window.md` | `cells/pavise_camo2_1/pavise_camo2_1.stick` |
 | pavise_camo_or2_1 | camouflaged domino OR2, pass devices nfet_01v8_lvt | the same stick file |
+| pavise_inv_8 | inverter, drive 8 | `cells/pavise_inv_8/pavise_inv_8.stick` |
+| pavise_latch_high_1 | D latch, transparent while GATE is high | `cells/pavise_latch_high_1/pavise_latch_high_1.stick` |
+| pavise_clock_gate_4 | clock gate, drive 4: a latch transparent while CLK is low, then CLK AND the latched GATE | `cells/pavise_clock_gate_4/pavise_clock_gate_4.stick` |
 | pavise_tap_1 | n-well and substrate taps | `cells/pavise_tap_1/pavise_tap_1.stick` |
 | pavise_fill_1 | one-site filler | `cells/pavise_fill_1/pavise_fill_1.stick` |
 
-The template (`tech/template.toml`) fixes the row height and its horizontal tracks, the site pavise_site, the rails, the n-well edge, the implant bands and every design rule that the placer and router obey, each with the kit's rule name. The CDL and Verilog of each cell are written from the circuit in `cells/NAME/`. The placer's rules for gate contacts and the router's own cases are in `doc/generator.md`.
+The template (`tech/template.toml`) fixes the row height and its horizontal tracks, the site pavise_site, the rails, the n-well edge, the implant bands and every design rule that the placer and router obey, each with the kit's rule name. The CDL and Verilog of each cell are written from the circuit in `cells/NAME/`. The circuits, sizes and areas of the inverter, latch and clock gate are in `doc/cells.md`. The placer's rules for gate contacts and the router's own cases are in `doc/generator.md`.
 
 ## Using the library in a block
 
@@ -43,7 +46,7 @@ The routing tracks are those of the kit's hd platform. `tech/pavise_tracks.tcl` 
 
 The pins sit on li1 track crossings in every flip only when the core origin lies a multiple of 0.46 um in x and 0.34 um in y from the die origin. OpenROAD's `initialize_floorplan` snaps the core to the site grid, which meets this. Rows made any other way must meet it too.
 
-The cells are tapless, so pavise_tap_1 is placed with `tapcell -tapcell_master pavise_tap_1`. Its distance must lie between 14.72 um and 15 um. Above 15 um a diffusion can be further from a tap of its well than the kit allows. At the sky130hd platform's 14 um, `tapcell` leaves 29 to 30 sites between taps in the first and last rows, and at 14.72 um it leaves 31 sites. `tests/test_tracks.py` floorplans six rows of 120 sites in OpenROAD, sources the track file, and checks both tap distances and the pins in every flip.
+The cells are tapless, so pavise_tap_1 is placed with `tapcell -tapcell_master pavise_tap_1`, at a distance of at most 15 um. Above 15 um a diffusion can be further from a tap of its well than the kit allows. At the sky130hd platform's 14 um, `tapcell` leaves 29 to 30 sites between taps in the first and last rows, and at 14.72 um it leaves 31 sites. The inverter, latch and clock gate are at most 17 sites wide, so they fit at either distance. `tests/test_tracks.py` floorplans six rows of 120 sites in OpenROAD, sources the track file, and checks both tap distances and the pins in every flip.
 
 The camouflaged cells are 61 sites (28.06 um) wide and tapless, so they fit between taps at no legal tap distance, and no block can use them yet. They wait for a second n device row or taps of their own (`plan:width` rows of `signoff/pending`).
 
@@ -55,6 +58,7 @@ The camouflaged cells are 61 sites (28.06 um) wide and tapless, so they fit betw
 | `make router` | prints the router's completion over its own cases in `tests/cases/router/` and lists each case that did not route |
 | `make setup` | installs the missing Debian packages, as above |
 | `make lef` | copies rebuilt LEF into `lef/` and the rebuilt track file into `tech/`, after a layout or template change |
+| `make area` | prints each cell's area and width in sites beside its kit counterpart, from the last signoff run and the kit's Liberty (its LEF for the tap and filler) |
 | `make sizing` | reruns the logic and supply current table of the camouflaged pair at five corners (`cells/pavise_camo2_1/sizing.py`) |
 | `python3 cells/pavise_camo2_1/candidates.py NAME` | runs the window bench on the schematic of a comparator candidate of the window study (`doc/window.md`) |
 
