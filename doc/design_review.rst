@@ -90,7 +90,7 @@ The severities are these.
      - Read literally, the glitch limit covers GCLK's own rise after CLK rises and fails at every corner.
      - blocks sign-off
      - The window runs from GCLK settled after CLK rises until CLK falls, with GATE moved from just past the hold time.
-     - Pending rows ``pavise:spec:gate_glitch`` and ``plan:cell:pavise_clock_gate_4``.
+     - ``benches/glitch.sp`` opens the latched-high window at GCLK's 50% crossing plus its 10% to 90% rise time and closes it at CLK's 50% fall, and moves GATE from 20 ps past the hold time that it bisects. Row gate_glitch passes in signoff's spec check at 1.23% to 2.07% of the supply (``doc/cells.md``), and the fault ``clock_gate_latchless`` fails it in the faults check. ``tests/test_glitch.py`` checks the deck on behavioural clock gates.
    * - R13
      - Against a reference that rises with X, the lowest constant X that flips Y comes out near zero, so a gate that holds 90 to 160 mV on both sides shows a negative AND margin.
      - weakens a figure
@@ -135,4 +135,4 @@ The severities are these.
      - With a low latched level, GATE rising late in the high phase under a slow falling CLK, or just past the hold time, gives a GCLK pulse outside the measured window, which opens the output latches while the domino outputs are low.
      - blocks function
      - For a low latched level the 10% limit holds from before CLK rises until CLK has fallen and the latch has settled, and the bench also runs at the slowest characterised CLK slew.
-     - Pending rows ``plan:review:S3`` and ``pavise:spec:gate_glitch``.
+     - ``benches/glitch.sp`` holds a low latched level from 2.5 ns before CLK rises until 2 ns after CLK's 50% fall, and runs at CLK slews of 0.1 ns and 1.5 ns, the largest index of the kit's hd tables. The characteriser's slowest CLK slew is set with Liberty, so ``plan:review:S3`` stays until then.

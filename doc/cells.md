@@ -54,8 +54,41 @@ GCLK is CLK AND enable, where enable is GATE as it was when CLK last rose. The l
 
 Each latch and clock gate holds its latch as one chain of six columns in each row: the clock or gate inverter, the input inverter, the pass gate, the two feedback devices and the storage inverter. The pass gate and the clocked feedback stand in neighbouring columns with their gates crossed between the rows, which needs the stepped gate contacts of `doc/generator.md`. The output stage stands two columns further on, since its devices are wider.
 
-AREA_TABLE
+`make area` prints each cell's area from signoff's lvs figure beside its kit counterpart's area in the kit's Liberty (its LEF for the tap and filler). After the signoff run of this issue it printed the table below.
+
+| cell | sites | area (um2) | kit cell | kit sites | kit area (um2) | area / kit |
+|---|---|---|---|---|---|---|
+| pavise_camo_and2_1 | 61 | 143.11 | sky130_fd_sc_hd__and2_1 | 5 | 6.26 | 22.88 |
+| pavise_camo_or2_1 | 61 | 143.11 | sky130_fd_sc_hd__or2_1 | 5 | 6.26 | 22.88 |
+| pavise_inv_8 | 11 | 25.81 | sky130_fd_sc_hd__inv_8 | 9 | 11.26 | 2.29 |
+| pavise_latch_high_1 | 12 | 28.15 | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 1.88 |
+| pavise_clock_gate_4 | 17 | 39.88 | sky130_fd_sc_hd__dlclkp_4 | 17 | 21.27 | 1.88 |
+| pavise_tap_1 | 1 | 2.35 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1 | 1.25 | 1.88 |
+| pavise_fill_1 | 1 | 2.35 | sky130_fd_sc_hd__fill_1 | 1 | 1.25 | 1.88 |
 
 The row is 5.10 um tall against the kit's 2.72 um, so a cell of as many sites as its kit counterpart has 1.88 times its area.
 
-GLITCH_SECTION
+## Clock gate glitch
+
+`benches/glitch.sp` prints glitch.gclk_deviation_pct, the largest departure of GCLK from its latched level while GATE moves during the high phase of CLK, in % of the supply. GCLK carries 2 fF, since a light load filters least. CLK has a high phase of 4 ns and runs at slews of 0.1 ns and 1.5 ns, the second being the largest slew index of the kit's hd tables. Slews run from 20% to 80% of the supply, as in the kit's Liberty, so a ramp takes the slew divided by 0.6 from rail to rail.
+
+For each latched level and slew the deck first bisects the hold time, to under 1 ps, as the earliest move of GATE away from the latched level that no longer changes GCLK at the end of the high phase. GATE then moves at six times from 20 ps past the hold time to 0.2 ns before CLK falls. In one set of runs it moves away from the latched level and stays, and in the other it moves away just past the hold time and comes back at each later time.
+
+| latched level | window |
+|---|---|
+| high | from GCLK's 50% crossing plus its 10% to 90% rise time until CLK's 50% fall |
+| low | from 2.5 ns before CLK rises until 2 ns after CLK's 50% fall, after the reopened latch has settled |
+
+The row gate_glitch holds at every corner of the specification. The figures below come from the signoff run of this issue on the extracted netlist. Each is set by the start of the latched-high window, where GCLK is still within about 2% of the supply of its final level. Departures caused by GATE are about 0.1% of the supply or less.
+
+| corner | -40 C | 125 C |
+|---|---|---|
+| tt_025C_1v80 | 1.23% | 1.95% |
+| ss_100C_1v60 | 1.51% | 1.70% |
+| ff_n40C_1v95 | 1.93% | 2.07% |
+
+The bisected hold times in the same run lie between -1160 ps and +49 ps. All but one are negative, because a GATE edge must pass the input inverter and the pass gate to reach the storage node, so most first moves fall before CLK's 50% crossing. The exception is +49 ps for the low level at the 1.5 ns slew at ss_100C_1v60 and -40 C.
+
+The fault clock_gate_latchless, a deliberate test patch whose NAND takes GATE in place of the latched enable, gives 102.3% to 109.2% at the row's six points in the same run's faults check, where GCLK follows GATE and overshoots the supply.
+
+`tests/test_glitch.py` runs the deck on behavioural clock gates with known answers. The cases are a latched gate, departures of 8% and 12% against the 10% limit, a gate without a latch, unequal departures of the two levels in both orders, a GCLK that never rises, and a cell that ngspice cannot read.
