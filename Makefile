@@ -23,11 +23,11 @@ stage = @start=$$(date +%s.%N); $(2) || exit 1; \
 LEF = $(CELLS:%=build/lef/%.lef) build/lef/pavise_site.lef
 TRACKS = build/tech/pavise_tracks.tcl
 
-.PHONY: all setup test unit generator layout views bands extract signoff area lef router bench-generator sizing clean
+.PHONY: all setup test unit generator layout views bands extract signoff area personality release-check lef router bench-generator sizing clean
 .DELETE_ON_ERROR:
 
 define build
-	$(call stage,views,$(MAKE) --no-print-directory views bands extract)
+	$(call stage,views,$(MAKE) --no-print-directory views bands personality extract)
 	$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 	$(MAKE) --no-print-directory area
 endef
@@ -97,11 +97,20 @@ lef: $(LEF) $(TRACKS)
 bands: $(GDS)
 	PAVISE_GDS=build/gds $(PYTHON_EXE) -m unittest tests.test_views.LibraryHints tests.test_views.PairHints
 
+# the personalities of each camouflaged cell differ in lvtn alone
+personality: $(GDS)
+	$(PYTHON_EXE) checks/personality.py
+
 extract: $(GDS) $(LEF)
 	signoff extract signoff/pavise.toml
 
 signoff: views bands extract
 	signoff run signoff/pavise.toml
+
+# no release is cut unless this passes
+release-check: personality
+	$(MAKE) --no-print-directory window
+	signoff run signoff/pavise.toml --release
 
 # area of each cell beside its kit counterpart, from the last signoff run
 area:
@@ -110,7 +119,7 @@ area:
 # unit tests, then the whole build
 unit: $(PAVISE)
 	ctest --test-dir build/generator --output-on-failure -j $(JOBS)
-	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check tests.test_sizing tests.test_tracks tests.test_benches tests.test_candidates tests.test_area tests.test_glitch
+	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check tests.test_sizing tests.test_tracks tests.test_benches tests.test_candidates tests.test_area tests.test_glitch tests.test_personality
 
 test: setup
 	$(call stage,unit,$(MAKE) --no-print-directory unit)

@@ -85,7 +85,7 @@ The severities are these.
      - Magic grows lvtn, hvtp and the select layers from the device types, so the template's bands never reach the GDS and the band clearances fall short by the growth.
      - blocks sign-off
      - The .mag writer writes the bands as Magic mask hints, and lvtn covers only the columns of low-Vth devices: the OR replica in both personalities and the pass devices in the OR one, so the personalities differ in lvtn over the pass devices alone.
-     - ``tests/test_views.py``: LibraryHints (each band in the GDS that Magic writes), PairHints (the OR personality adds lvtn to the AND one) and HintCases (both on planted cases). signoff's abutment check.
+     - ``tests/test_views.py``: LibraryHints (each band in the GDS that Magic writes), PairHints (the OR personality adds lvtn to the AND one) and HintCases (both on planted cases). signoff's abutment check. ``make personality``, run by ``make test``, XORs the two personalities' GDS on every layer but lvtn and finds them equal (``checks/personality.py``, tested by ``tests/test_personality.py``), and the fault ``licon_moved`` fails it in signoff's faults check.
    * - R12
      - Read literally, the glitch limit covers GCLK's own rise after CLK rises and fails at every corner.
      - blocks sign-off
@@ -130,7 +130,7 @@ The severities are these.
      - ``make test`` runs neither ``make personality`` nor ``make window``, so a licon moved in one personality or a negative margin outside sf and fs stops nothing.
      - hides a fault
      - ``make test`` runs ``make personality``, and a release requires ``make window`` to pass on the released extracted netlists.
-     - Pending rows ``plan:review:S2``, ``plan:check:make-personality`` and ``plan:check:make-window``.
+     - ``make test`` runs ``make personality``. ``make release-check`` runs ``make personality``, ``make window`` and ``signoff run signoff/pavise.toml --release``, and the README makes it the condition of a release. ``make window`` is not built yet, so ``plan:review:S2`` and ``plan:check:make-window`` stay.
    * - S3
      - With a low latched level, GATE rising late in the high phase under a slow falling CLK, or just past the hold time, gives a GCLK pulse outside the measured window, which opens the output latches while the domino outputs are low.
      - blocks function

@@ -17,6 +17,8 @@ On a fresh machine two commands do everything:
 
 Sign-off is the command `signoff`, installed on the machine (`signoff help`); the project needs it and does not repeat its checks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
+No release is cut unless `make release-check` passes. It runs the personality check, the whole switching window table on the extracted netlists, and signoff's release bars, under which nothing may be open.
+
 ## Cells
 
 | cell | function | stick file |
@@ -58,6 +60,8 @@ The camouflaged cells are 61 sites (28.06 um) wide and tapless, so they fit betw
 | `make router` | prints the router's completion over its own cases in `tests/cases/router/` and lists each case that did not route |
 | `make setup` | installs the missing Debian packages, as above |
 | `make lef` | copies rebuilt LEF into `lef/` and the rebuilt track file into `tech/`, after a layout or template change |
+| `make personality` | XORs the GDS of the two personalities of each camouflaged cell on every layer but lvtn (125/44), and fails on any difference, naming the cell, the layer and a box; `make test` runs it |
+| `make release-check` | runs `make personality`, `make window` and `signoff run signoff/pavise.toml --release` |
 | `make area` | prints each cell's area and width in sites beside its kit counterpart, from the last signoff run and the kit's Liberty (its LEF for the tap and filler) |
 | `make sizing` | reruns the logic and supply current table of the camouflaged pair at five corners (`cells/pavise_camo2_1/sizing.py`) |
 | `python3 cells/pavise_camo2_1/candidates.py NAME` | runs the window bench on the schematic of a comparator candidate of the window study (`doc/window.md`) |
