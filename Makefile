@@ -23,13 +23,14 @@ stage = @start=$$(date +%s.%N); $(2) || exit 1; \
 LEF = $(CELLS:%=build/lef/%.lef) build/lef/pavise_site.lef
 TRACKS = build/tech/pavise_tracks.tcl
 
-.PHONY: all setup test unit generator layout views bands extract signoff area personality release-check lef router bench-generator sizing clean
+.PHONY: all setup test unit generator layout views bands extract signoff area personality release-check window window-point lef router bench-generator sizing clean
 .DELETE_ON_ERROR:
 
 define build
 	$(call stage,views,$(MAKE) --no-print-directory views bands personality extract)
 	$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 	$(MAKE) --no-print-directory area
+	$(call stage,window-point,$(MAKE) --no-print-directory window-point)
 endef
 
 all: setup
@@ -107,6 +108,14 @@ extract: $(GDS) $(LEF)
 signoff: views bands extract
 	signoff run signoff/pavise.toml
 
+# the whole switching window table on the extracted netlists
+window: extract
+	python3 checks/window.py
+
+# one point of the table against signoff's spec figure there, after a signoff run
+window-point:
+	$(PYTHON_EXE) -m unittest tests.test_window_signoff
+
 # no release is cut unless this passes
 release-check: personality
 	$(MAKE) --no-print-directory window
@@ -119,7 +128,7 @@ area:
 # unit tests, then the whole build
 unit: $(PAVISE)
 	ctest --test-dir build/generator --output-on-failure -j $(JOBS)
-	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check tests.test_sizing tests.test_tracks tests.test_benches tests.test_candidates tests.test_area tests.test_glitch tests.test_personality
+	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check tests.test_sizing tests.test_tracks tests.test_benches tests.test_candidates tests.test_area tests.test_glitch tests.test_personality tests.test_window tests.test_keeper
 
 test: setup
 	$(call stage,unit,$(MAKE) --no-print-directory unit)

@@ -35,7 +35,7 @@ The severities are these.
      - X moves with the supply about four times as fast as a ratioed switching point, so a gate centred at 1.80 V reads the wrong function at ss_100C_1v60 and ff_n40C_1v95.
      - blocks function
      - The window rows hold at 1.60, 1.80 and 1.95 V, ``make window`` covers all three supplies, and the sense stage tracks the supply through the replicas.
-     - The window rows run in signoff at 1.60, 1.80 and 1.95 V at sf and fs on the extracted netlists, and all 18 points hold (``doc/window.md``, signoff run of 2026-12-20): the replicas follow the supply. ``plan:check:make-window`` for the other corners.
+     - The window rows run in signoff at 1.60, 1.80 and 1.95 V at sf and fs on the extracted netlists, and all 18 points hold (``doc/window.md``, signoff run of 2026-12-20): the replicas follow the supply. ``make window`` runs all 45 points of the five corners, and its run of 2026-12-20 held at every one (``doc/window.md``, Whole table).
    * - R2
      - An OR gate whose X sits just above its switching point passes the margin while Y rises hundreds of nanoseconds late, and three domino levels do not fit one evaluate.
      - blocks the block
@@ -100,7 +100,7 @@ The severities are these.
      - The comparator balances currents, so its decision point sits off the midpoint of R_AND and R_OR by an offset that moved from -50 mV at sf to +89 mV at fs, and fs failed at 1.60 V. Wiring that differs between X and a replica adds 15 to 25 mV.
      - blocks function
      - Two equal pairs summed crosswise, the offset reported beside the margins, and X, R_AND and R_OR drawn as one matched group whose extracted capacitances ``make window`` reports. The margins, offset included, stay the gate.
-     - The pair has two equal pfet pairs summed crosswise into a symmetric load, and ``benches/window.sp`` prints both offsets: -78.0 to +63.2 mV on the extracted netlists at sf and fs (``doc/window.md``). A hold gate keeps X and the replicas discharged until an input rises, so that the inputs' unequal coupling into their wires does not lift one of them. X, R_AND and R_OR are not yet a matched group (2.61, 5.12 and 1.57 fF extracted); ``plan:check:make-window`` reports the capacitances.
+     - The pair has two equal pfet pairs summed crosswise into a symmetric load, and ``benches/window.sp`` prints both offsets: -78.0 to +63.2 mV on the extracted netlists at sf and fs (``doc/window.md``). A hold gate keeps X and the replicas discharged until an input rises, so that the inputs' unequal coupling into their wires does not lift one of them. X, R_AND and R_OR are not yet a matched group; ``make window`` reports their extracted capacitances (``doc/window.md``, Whole table).
    * - R15
      - At minimum sizes 2 of 30 mismatch samples read 1 in the AND cell, while CI ran the window rows without samples.
      - hides a fault
@@ -130,7 +130,7 @@ The severities are these.
      - ``make test`` runs neither ``make personality`` nor ``make window``, so a licon moved in one personality or a negative margin outside sf and fs stops nothing.
      - hides a fault
      - ``make test`` runs ``make personality``, and a release requires ``make window`` to pass on the released extracted netlists.
-     - ``make test`` runs ``make personality``. ``make release-check`` runs ``make personality``, ``make window`` and ``signoff run signoff/pavise.toml --release``, and the README makes it the condition of a release. ``make window`` is not built yet, so ``plan:review:S2`` and ``plan:check:make-window`` stay.
+     - ``make test`` runs ``make personality``. ``make release-check`` runs ``make personality``, ``make window`` and ``signoff run signoff/pavise.toml --release``, and the README makes it the condition of a release. ``make window`` runs the 45 points and exits non-zero on a margin under 1 mV, an overrun or a point without a value, and held at every point in its run of 2026-12-20 (``doc/window.md``).
    * - S3
      - With a low latched level, GATE rising late in the high phase under a slow falling CLK, or just past the hold time, gives a GCLK pulse outside the measured window, which opens the output latches while the domino outputs are low.
      - blocks function

@@ -1,0 +1,151 @@
+import re
+import subprocess
+import tempfile
+import unittest
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SUPPLY = 1.95
+PORTS = "A B CLK VGND VNB VPB VPWR Y"
+MIDDLE_NS = 10 + 500 / 2
+
+# D charges from 0 over the first 5 ns to precharge of the supply while CLK is low, and drops by
+# droop (fractions of the supply) while it is high, by leak more at a steady rate over the 500 ns
+# of evaluate, and by pulse_droop more while the pulse condition holds; Y rises to rise of the
+# supply while CLK is high. Where the cell's function reads 1, D falls to 0 and Y to the supply, as
+# the OR cell does at vectors 10 and 01. The noise of a low input counts only within 1 ns of the
+# middle of evaluate, in proportion to the input's level, 1 at 20% of the supply.
+CELL = """.subckt {name} {ports}
+bclock on 0 V = 0.5*(1 + tanh((v(CLK) - {half})/0.01))
+ba a_high 0 V = 0.5*(1 + tanh((v(A) - {half})/0.01))
+bb b_high 0 V = 0.5*(1 + tanh((v(B) - {half})/0.01))
+bmiddle middle 0 V = (time > {middle_start})*(time < {middle_end})
+ban a_noise 0 V = v(middle)*(1 - v(a_high))*v(A)/{noise}
+bbn b_noise 0 V = v(middle)*(1 - v(b_high))*v(B)/{noise}
+bpulse pulse 0 V = {pulse}
+bone one 0 V = v(on)*{function}
+bd drive 0 V = {supply}*({precharge}*min(time/5e-9, 1)
++ - v(on)*({droop} + {leak}*max(time - 10.05e-9, 0)/500e-9 + {pulse_droop}*v(pulse)))*(1 - v(one))
+rd drive d 1
+cd d 0 10f
+by lift 0 V = {supply}*max(v(on)*{rise}, v(one))
+ry lift Y 1k
+cy Y 0 10f
+.ends
+"""
+
+NO_PULSE = "0"
+PULSE_AT_VECTOR_01 = "v(a_noise)*v(b_high)"
+PULSE_ON_BOTH_AT_ONCE = "min(v(a_noise), v(b_noise))"
+FUNCTIONS = {"pavise_camo_and2_1": "v(a_high)*v(b_high)", "pavise_camo_or2_1": "max(v(a_high), v(b_high))"}
+
+
+def cell(name, droop=0.0, leak=0.0, rise=0.0, precharge=1.0, pulse=NO_PULSE, pulse_droop=0.0, ports=PORTS):
+    return CELL.format(name=name, ports=ports, half=SUPPLY / 2, noise=0.2 * SUPPLY, supply=SUPPLY,
+                       middle_start=(MIDDLE_NS - 1) * 1e-9, middle_end=(MIDDLE_NS + 1) * 1e-9,
+                       function=FUNCTIONS[name], droop=droop, leak=leak, rise=rise, precharge=precharge, pulse=pulse,
+                       pulse_droop=pulse_droop)
+
+
+def pair(and_cell=None, or_cell=None):
+    return (and_cell or cell("pavise_camo_and2_1")) + (or_cell or cell("pavise_camo_or2_1"))
+
+
+def keeper(cells):
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "run.sp"
+        title, rest = (ROOT / "benches" / "keeper.sp").read_text().split("\n", 1)
+        parameters = f".param vdd={SUPPLY} evaluate_ns=500 noise_pct=20\n.option reltol=1e-5\n"
+        path.write_text(title + "\n" + parameters + cells + rest)
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                                timeout=300)
+    output = result.stdout + result.stderr
+    values = {name: float(value) for name, value in
+              re.findall(r"^(\w+) = ([-0-9.eE+]+)\s*$", output, flags=re.M)}
+    return values, output
+
+
+# D follows its drive with a 0.01 ps time constant, which lags the pulse's 0.5 ns ramp by 0.0005% of
+# the supply at most, and Y settles in 15 ps; the rest is reltol and the six digits that echo prints
+TOLERANCE_PCT = 0.01
+
+
+class KeeperBench(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cases = {
+            "good": pair(),
+            "droop_inside": pair(cell("pavise_camo_and2_1", droop=0.18)),
+            "droop_past": pair(or_cell=cell("pavise_camo_or2_1", droop=0.22)),
+            "leak": pair(cell("pavise_camo_and2_1", leak=0.2)),
+            "rise_inside": pair(cell("pavise_camo_and2_1", rise=0.08)),
+            "rise_past": pair(or_cell=cell("pavise_camo_or2_1", rise=0.12)),
+            "and_worse": pair(cell("pavise_camo_and2_1", droop=0.15, rise=0.04),
+                              cell("pavise_camo_or2_1", droop=0.10, rise=0.06)),
+            "or_worse": pair(cell("pavise_camo_and2_1", droop=0.10, rise=0.06),
+                             cell("pavise_camo_or2_1", droop=0.15, rise=0.04)),
+            "pulse_at_01": pair(cell("pavise_camo_and2_1", pulse=PULSE_AT_VECTOR_01, pulse_droop=0.25)),
+            "pulse_on_both": pair(cell("pavise_camo_and2_1", pulse=PULSE_ON_BOTH_AT_ONCE, pulse_droop=0.25)),
+            "never_precharged": pair(or_cell=cell("pavise_camo_or2_1", precharge=0.5)),
+            "unreadable": pair(or_cell=cell("pavise_camo_or2_1", ports="A B CLK VGND VPWR Y")),
+        }
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            cls.runs = dict(zip(cases, pool.map(keeper, cases.values())))
+
+    def test_good_pair_holds_its_levels(self):
+        values, _ = self.runs["good"]
+        self.assertAlmostEqual(values["dynamic_min_pct"], 100, delta=TOLERANCE_PCT)
+        self.assertAlmostEqual(values["output_max_pct"], 0, delta=TOLERANCE_PCT)
+
+    def test_known_droop_either_side_of_limit(self):
+        for case, percent, worst_cell in (("droop_inside", 82, 0), ("droop_past", 78, 1)):
+            values, _ = self.runs[case]
+            self.assertAlmostEqual(values["dynamic_min_pct"], percent, delta=TOLERANCE_PCT)
+            self.assertEqual(values["dynamic_worst_cell"], worst_cell)
+
+    # CLK passes half the supply 50 ps after it starts to rise, and evaluate ends 500 ns after that start
+    def test_leak_read_at_the_end_of_evaluate(self):
+        values, _ = self.runs["leak"]
+        self.assertAlmostEqual(values["dynamic_min_pct"], 100 - 20 * 499.95 / 500, delta=TOLERANCE_PCT)
+
+    def test_known_output_either_side_of_limit(self):
+        for case, percent, worst_cell in (("rise_inside", 8, 0), ("rise_past", 12, 1)):
+            values, _ = self.runs[case]
+            self.assertAlmostEqual(values["output_max_pct"], percent, delta=TOLERANCE_PCT)
+            self.assertEqual(values["output_worst_cell"], worst_cell)
+
+    def test_worst_cell_in_either_order(self):
+        for case, worst_cell in (("and_worse", 0), ("or_worse", 1)):
+            values, _ = self.runs[case]
+            self.assertAlmostEqual(values["dynamic_min_pct"], 85, delta=TOLERANCE_PCT)
+            self.assertAlmostEqual(values["output_max_pct"], 6, delta=TOLERANCE_PCT)
+            self.assertEqual(values["dynamic_worst_cell"], worst_cell)
+            self.assertEqual(values["output_worst_cell"], 1 - worst_cell)
+
+    def test_droop_on_the_pulse_of_one_vector(self):
+        values, _ = self.runs["pulse_at_01"]
+        self.assertAlmostEqual(values["dynamic_min_pct"], 75, delta=TOLERANCE_PCT)
+        self.assertEqual(values["dynamic_worst_cell"], 0)
+        self.assertEqual(values["dynamic_worst_vector"], 2)
+
+    def test_both_low_inputs_pulse_at_once(self):
+        values, _ = self.runs["pulse_on_both"]
+        self.assertAlmostEqual(values["dynamic_min_pct"], 75, delta=TOLERANCE_PCT)
+        self.assertEqual(values["dynamic_worst_vector"], 0)
+
+    def test_d_that_never_precharges_fails(self):
+        values, output = self.runs["never_precharged"]
+        self.assertRegex(output, r"(?im)^Error: d of the or cell is not precharged")
+        self.assertNotIn("dynamic_min_pct", values)
+        self.assertNotIn("output_max_pct", values)
+
+    def test_unreadable_cell_gives_no_figure(self):
+        values, output = self.runs["unreadable"]
+        self.assertRegex(output, r"(?i)error")
+        self.assertNotIn("dynamic_min_pct", values)
+        self.assertNotIn("output_max_pct", values)
+
+
+if __name__ == "__main__":
+    unittest.main()

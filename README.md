@@ -60,6 +60,7 @@ The camouflaged cells are 61 sites (28.06 um) wide and tapless, so they fit betw
 | `make router` | prints the router's completion over its own cases in `tests/cases/router/` and lists each case that did not route |
 | `make setup` | installs the missing Debian packages, as above |
 | `make lef` | copies rebuilt LEF into `lef/` and the rebuilt track file into `tech/`, after a layout or template change |
+| `make window` | runs the whole switching window table of the specification, with its mismatch samples, on the extracted netlists (`doc/window.md`), and fails on a point outside the rows' limits or without a value |
 | `make personality` | XORs the GDS of the two personalities of each camouflaged cell on every layer but lvtn (125/44), and fails on any difference, naming the cell, the layer and a box; `make test` runs it |
 | `make release-check` | runs `make personality`, `make window` and `signoff run signoff/pavise.toml --release` |
 | `make area` | prints each cell's area and width in sites beside its kit counterpart, from the last signoff run and the kit's Liberty (its LEF for the tap and filler) |

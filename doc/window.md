@@ -126,6 +126,94 @@ The first layout of the same comparator had no hold gate, 44 devices and 54 site
 
 Its fs failures came from the wiring. In its extracted netlist input A coupled 1.42 fF into R_AND against 0.50 fF into X and 0.46 fF into R_OR, and input B 1.38 fF into X against 0.25 fF and 0.17 fF. At every failing point the worst case was the one with the last input late, where the charge of the input's edge lifted one follower above its own level. In the drawn layout A couples 0.40 fF into R_AND against 0.08 fF into X, and B 0.43 fF into X against 0.17 fF into R_AND (`build/extracted/pavise_camo_and2_1.spice` from `signoff extract`), and the hold gate takes that charge.
 
+## Whole table
+
+`make window` (`checks/window.py`) runs `benches/window.sp` at every point of the specification on the netlists that `signoff extract` writes, in the project's own ngspice runs at reltol 1e-5. It reads the corners, temperatures, supplies, sample count and limits from `signoff/pavise.limits.toml`. One ngspice process covers the three supplies of one process and temperature, changing the supply with `alterparam` and setting the temperature again after each `reset`, because `reset` puts back the deck's own. Each of the 30 mismatch samples (tt_mm models, seeds 1 to 30, tt_025C_1v80) takes a process of its own, since a process keeps its mismatch draw. The command prints the table, the worst vector and timing of each figure, the spread of the samples and the extracted capacitance of X, R_AND and R_OR, and exits non-zero on a margin under the rows' 1 mV, a delay over the 12 ns stage budget, or a point or sample that gave no value.
+
+`tests/test_window.py` checks the limits just inside and past each bound, a point with no value or an error, garbled and missing ngspice output, the worst sample in both orders, the spread and the capacitance sums against hand calculations, and that the second point of a process equals the same point run alone on behavioural cells whose levels move with temperature and supply. `tests/test_window_signoff.py` runs sf at 27 C with 1.60 V and then 1.80 V in one process and compares the 1.80 V point with signoff's spec figure there, within 2 mV and 0.1 ns. CI runs it after signoff as the stage window-point.
+
+The run of `make window` of 2026-12-20 on the extracted netlists of the layout above (45 processes on 7 jobs, 713 s beside a CI run) held at every point. At 1.80 V:
+
+| process | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | offset AND, OR (mV) | delay (ns) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 1.80 | 77.9 | 80.9 | -29.9, -2.0 | 1.23 |
+| tt | 27 | 1.80 | 93.6 | 76.0 | -31.2, 9.7 | 1.34 |
+| tt | 125 | 1.80 | 118.9 | 67.2 | -31.5, 30.2 | 1.75 |
+| ss | -40 | 1.80 | 85.7 | 80.9 | -21.2, -0.8 | 1.56 |
+| ss | 27 | 1.80 | 103.3 | 74.0 | -18.3, 10.4 | 1.67 |
+| ss | 125 | 1.80 | 128.7 | 63.3 | -16.8, 30.9 | 2.14 |
+| ff | -40 | 1.80 | 75.0 | 83.8 | -37.7, -0.3 | 1.01 |
+| ff | 27 | 1.80 | 90.6 | 77.9 | -44.4, 13.0 | 1.13 |
+| ff | 125 | 1.80 | 119.9 | 70.1 | -48.5, 34.5 | 1.55 |
+| sf | -40 | 1.80 | 39.8 | 95.5 | -72.9, -15.7 | 1.64 |
+| sf | 27 | 1.80 | 58.4 | 87.7 | -70.9, -1.8 | 1.63 |
+| sf | 125 | 1.80 | 88.7 | 79.9 | -60.2, 17.0 | 1.91 |
+| fs | -40 | 1.80 | 90.6 | 75.0 | -4.0, 6.6 | 1.48 |
+| fs | 27 | 1.80 | 116.0 | 63.3 | 9.6, 24.4 | 1.79 |
+| fs | 125 | 1.80 | 152.1 | 42.8 | 12.1, 55.8 | 3.44 |
+
+All 45 points:
+
+| process | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | offset AND, OR (mV) | delay (ns) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 1.60 | 58.4 | 83.8 | -41.6, -10.1 | 1.62 |
+| tt | -40 | 1.80 | 77.9 | 80.9 | -29.9, -2.0 | 1.23 |
+| tt | -40 | 1.95 | 92.6 | 76.0 | -20.6, 6.5 | 1.09 |
+| tt | 27 | 1.60 | 74.0 | 79.9 | -42.6, -0.4 | 1.61 |
+| tt | 27 | 1.80 | 93.6 | 76.0 | -31.2, 9.7 | 1.34 |
+| tt | 27 | 1.95 | 108.2 | 70.1 | -21.9, 18.8 | 1.26 |
+| tt | 125 | 1.60 | 100.4 | 72.1 | -41.6, 19.4 | 1.92 |
+| tt | 125 | 1.80 | 118.9 | 67.2 | -31.5, 30.2 | 1.75 |
+| tt | 125 | 1.95 | 131.6 | 62.3 | -25.7, 38.8 | 1.73 |
+| ss | -40 | 1.60 | 66.2 | 65.2 | -32.4, 1.4 | 2.64 |
+| ss | -40 | 1.80 | 85.7 | 80.9 | -21.2, -0.8 | 1.56 |
+| ss | -40 | 1.95 | 99.4 | 79.9 | -15.4, 5.0 | 1.31 |
+| ss | 27 | 1.60 | 83.8 | 74.0 | -31.5, 3.8 | 2.33 |
+| ss | 27 | 1.80 | 103.3 | 74.0 | -18.3, 10.4 | 1.67 |
+| ss | 27 | 1.95 | 116.0 | 72.1 | -13.9, 17.1 | 1.48 |
+| ss | 125 | 1.60 | 111.1 | 65.2 | -26.7, 22.4 | 2.65 |
+| ss | 125 | 1.80 | 128.7 | 63.3 | -16.8, 30.9 | 2.14 |
+| ss | 125 | 1.95 | 140.4 | 61.3 | -12.2, 37.4 | 2.00 |
+| ff | -40 | 1.60 | 52.5 | 93.6 | -55.6, -14.2 | 1.24 |
+| ff | -40 | 1.80 | 75.0 | 83.8 | -37.7, -0.3 | 1.01 |
+| ff | -40 | 1.95 | 90.6 | 75.0 | -26.0, 10.8 | 0.94 |
+| ff | 27 | 1.60 | 70.1 | 88.7 | -57.9, -1.6 | 1.26 |
+| ff | 27 | 1.80 | 90.6 | 77.9 | -44.4, 13.0 | 1.13 |
+| ff | 27 | 1.95 | 106.2 | 69.1 | -33.2, 24.3 | 1.12 |
+| ff | 125 | 1.60 | 101.4 | 77.9 | -57.6, 21.3 | 1.57 |
+| ff | 125 | 1.80 | 119.9 | 70.1 | -48.5, 34.5 | 1.55 |
+| ff | 125 | 1.95 | 133.6 | 62.3 | -41.5, 45.3 | 1.62 |
+| sf | -40 | 1.60 | 27.1 | 95.5 | -78.0, -21.9 | 2.20 |
+| sf | -40 | 1.80 | 39.8 | 95.5 | -72.9, -15.7 | 1.64 |
+| sf | -40 | 1.95 | 50.6 | 90.6 | -67.4, -6.6 | 1.50 |
+| sf | 27 | 1.60 | 45.7 | 91.6 | -74.0, -11.6 | 1.95 |
+| sf | 27 | 1.80 | 58.4 | 87.7 | -70.9, -1.8 | 1.63 |
+| sf | 27 | 1.95 | 68.2 | 84.8 | -66.9, 5.6 | 1.66 |
+| sf | 125 | 1.60 | 76.0 | 82.8 | -64.1, 7.7 | 2.02 |
+| sf | 125 | 1.80 | 88.7 | 79.9 | -60.2, 17.0 | 1.91 |
+| sf | 125 | 1.95 | 97.5 | 76.0 | -59.5, 25.0 | 2.02 |
+| fs | -40 | 1.60 | 74.0 | 47.7 | -15.8, 11.9 | 3.86 |
+| fs | -40 | 1.80 | 90.6 | 75.0 | -4.0, 6.6 | 1.48 |
+| fs | -40 | 1.95 | 104.3 | 72.1 | 5.7, 14.1 | 1.12 |
+| fs | 27 | 1.60 | 98.4 | 56.4 | -8.8, 24.0 | 3.12 |
+| fs | 27 | 1.80 | 116.0 | 63.3 | 9.6, 24.4 | 1.79 |
+| fs | 27 | 1.95 | 127.7 | 61.3 | 19.2, 30.5 | 1.44 |
+| fs | 125 | 1.60 | 134.6 | 28.1 | 0.5, 63.2 | 5.43 |
+| fs | 125 | 1.80 | 152.1 | 42.8 | 12.1, 55.8 | 3.44 |
+| fs | 125 | 1.95 | 163.9 | 46.7 | 37.1, 57.1 | 2.65 |
+
+The worst AND margin is 27.1 mV (sf, -40 C, 1.60 V), the worst OR margin 28.1 mV and the longest delay 5.43 ns (both fs, 125 C, 1.60 V), all at points that CI's signoff rows cover. The offset runs from -78.0 to +37.1 mV in the AND cell and from -21.9 to +63.2 mV in the OR cell.
+
+The mismatch samples of the same run give an AND margin of mean 21.2 mV, standard deviation 99.6 mV and worst -300 mV (seed 21, the search's lower bound), and an OR margin of mean 66.0 mV, standard deviation 75.0 mV and worst -52.0 mV (seed 14). Both fail by the mismatch rows' measure, as in signoff. The numbers differ from signoff's because the two draw their samples through different model files, so the same seed gives different devices.
+
+The extracted capacitance is 2.61 fF on X, 5.12 fF on R_AND and 1.57 fF on R_OR, the same in both personalities.
+
+## Keeper
+
+`benches/keeper.sp` holds CLK low for 10 ns, raises the high input of the vector at 2 ns, and then evaluates for 500 ns. Every low input carries a triangular pulse of 20% of the supply with a 1 ns base at the middle of the evaluate, both inputs at once at 00. The AND cell is judged at 00, 10 and 01 and the OR cell at 00. keeper.dynamic_min_pct is the lowest level of D from the rise of CLK to the end of the evaluate and keeper.output_max_pct the highest level of Y, both in % of the supply and worst over the judged cells and vectors. A D that is not precharged to 90% of the supply when CLK rises is an error and gives no figure. `tests/test_keeper.py` checks the deck on behavioural cells with known droops and levels either side of both limits, in both orders of the two cells.
+
+At ff, 125 C and 1.95 V (`signoff sim`, extracted netlists) keeper_output holds at 1.48% and keeper_dynamic fails at 66.5%, both in the AND cell at 01. With an input high, D dips as CLK rises, while X and the replicas start from 0 V and the comparator has no gap to decide on, and then settles at 86% to 90% of the supply. The noise pulse costs about 2% of the supply. At 00 D stays above 99.8% after the first 10 ns. A pull_up of 0.42 um in place of 0.84 um leaves D at 49% and lifts Y to 12.5% on the schematic, and with pull_up off D falls to 1.3%. These schematic runs are scratch runs and are not kept.
+
 ## Candidates
 
 Each table below was printed on 2026-12-20 by `python3 cells/pavise_camo2_1/candidates.py NAME`, which runs `benches/window.sp` through `signoff sim --schematic` at sf_025C_1v80 and fs_025C_1v80, with the candidate's netlist in place of the cells' CDL. Every candidate has the header, cascades, replicas, discharge devices, enable, foot, both-high path and precharge of the chosen circuit, with the header and output pfet at 0.15 um unless its section says otherwise.
@@ -293,5 +381,6 @@ Scratch runs that are not kept in the repository also tried a keeper of two or t
 | item | state | what it needs |
 |---|---|---|
 | window_and2_mismatch, window_or2_mismatch | fail, see Results | devices larger than a column takes, or folded devices |
-| width | 61 sites, tapless; drc fails latch-up beside the filler, and the case of `tests/test_tracks.py` that fits the widest cell between taps is a listed miss (expected failure) | a second n row or taps of its own |
-| matched group | X, R_AND and R_OR carry 2.61, 5.12 and 1.57 fF of extracted capacitance in the drawn layout, and the offset carries the difference | the placement work of the dense pair |
+| width | 61 sites, tapless; the case of `tests/test_tracks.py` that fits the widest cell between taps is a listed miss (expected failure) | a second n row or taps of its own |
+| keeper_dynamic | fails at 66.5%, see Keeper | a keeper on D, or a foot that waits until the replicas have separated |
+| matched group | X, R_AND and R_OR carry different extracted capacitance (see Whole table), and the offset carries the difference | the placement work of the dense pair |
