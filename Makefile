@@ -23,11 +23,12 @@ stage = @start=$$(date +%s.%N); $(2) || exit 1; \
 LEF = $(CELLS:%=build/lef/%.lef) build/lef/pavise_site.lef
 TRACKS = build/tech/pavise_tracks.tcl
 
-.PHONY: all setup test unit generator layout views bands extract signoff area personality release-check window window-point lef router bench-generator sizing clean
+.PHONY: all setup test unit generator layout views bands extract signoff area personality release-check window window-point liberty lib bench-characterise lef router bench-generator sizing clean
 .DELETE_ON_ERROR:
 
 define build
 	$(call stage,views,$(MAKE) --no-print-directory views bands personality extract)
+	$(call stage,characterise,$(MAKE) --no-print-directory liberty)
 	$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 	$(MAKE) --no-print-directory area
 	$(call stage,window-point,$(MAKE) --no-print-directory window-point)
@@ -105,8 +106,24 @@ personality: $(GDS)
 extract: $(GDS) $(LEF)
 	signoff extract signoff/pavise.toml
 
+# the characteriser's Liberty in build/lib must be there for the rebuilt check
 signoff: views bands extract
 	signoff run signoff/pavise.toml
+
+# Liberty at the three corners and the models' specify blocks, into build/
+liberty: extract
+	python3 -m characterise
+
+# committed Liberty and models, after a change of circuit or layout
+lib: liberty
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	for model in build/verilog/*.v; do name=$$(basename $$model .v); cp $$model cells/$$name/; done
+	python3 checks/kit_compare.py
+
+bench-characterise: extract
+	python3 -m characterise --out build/bench-characterise/lib --verilog build/bench-characterise/verilog \
+		--work build/bench-characterise/work
 
 # the whole switching window table on the extracted netlists
 window: extract
@@ -128,7 +145,7 @@ area:
 # unit tests, then the whole build
 unit: $(PAVISE)
 	ctest --test-dir build/generator --output-on-failure -j $(JOBS)
-	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check tests.test_sizing tests.test_tracks tests.test_benches tests.test_candidates tests.test_area tests.test_glitch tests.test_personality tests.test_window tests.test_keeper
+	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check tests.test_sizing tests.test_tracks tests.test_benches tests.test_candidates tests.test_area tests.test_glitch tests.test_personality tests.test_window tests.test_keeper tests.test_characterise tests.test_kit_compare
 
 test: setup
 	$(call stage,unit,$(MAKE) --no-print-directory unit)

@@ -23,6 +23,14 @@ module pavise_clock_gate_4 (
 
     assign GCLK = CLK & enable;
 
+    // specify block written by python3 -m characterise from the tt tables
+    specify
+        (CLK => GCLK) = (0.203, 0.229);
+        $setuphold(posedge CLK, posedge GATE, 0.262, -0.106);
+        $setuphold(posedge CLK, negedge GATE, 0.309, -0.309);
+        $width(posedge CLK, 0.185);
+    endspecify
+
 endmodule
 `endcelldefine
 

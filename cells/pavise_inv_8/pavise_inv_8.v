@@ -15,6 +15,11 @@ module pavise_inv_8 (
 
     assign Y = !A;
 
+    // specify block written by python3 -m characterise from the tt tables
+    specify
+        (A => Y) = (0.071, 0.050);
+    endspecify
+
 endmodule
 `endcelldefine
 

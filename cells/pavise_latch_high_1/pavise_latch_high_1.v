@@ -18,6 +18,15 @@ module pavise_latch_high_1 (
         if (GATE)
             Q = D;
 
+    // specify block written by python3 -m characterise from the tt tables
+    specify
+        (D => Q) = (0.220, 0.374);
+        (posedge GATE => (Q +: D)) = (0.210, 0.318);
+        $setuphold(negedge GATE, posedge D, 0.209, -0.167);
+        $setuphold(negedge GATE, negedge D, 0.289, -0.201);
+        $width(posedge GATE, 0.201);
+    endspecify
+
 endmodule
 `endcelldefine
 

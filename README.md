@@ -8,7 +8,7 @@ On a fresh machine two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make` | installs the missing Debian packages (`make setup`), builds the generator, draws every cell, writes GDS, LEF, the track file and the extracted netlists, and runs `signoff run signoff/pavise.toml` |
+| `make` | installs the missing Debian packages (`make setup`), builds the generator, draws every cell, writes GDS, LEF, the track file and the extracted netlists, characterises the static cells, and runs `signoff run signoff/pavise.toml` |
 | `make test` | `make setup`, the generator's unit tests and the Python tests, then the rest of `make` |
 
 `make setup` asks `dpkg` for each Debian package in the table below and runs `apt-get install` for those it does not find. That step needs root. When every package is present it installs nothing and needs no privilege. It also stops when a tool that comes with the machine is not on PATH. The package list is `DEBIAN_PACKAGES` in the Makefile.
@@ -61,6 +61,9 @@ The camouflaged cells are 61 sites (28.06 um) wide and tapless, so they fit betw
 | `make setup` | installs the missing Debian packages, as above |
 | `make lef` | copies rebuilt LEF into `lef/` and the rebuilt track file into `tech/`, after a layout or template change |
 | `make window` | runs the whole switching window table of the specification, with its mismatch samples, on the extracted netlists (`doc/window.md`), and fails on a point outside the rows' limits or without a value |
+| `make liberty` | characterises the inverter, latch and clock gate at the three Liberty corners into `build/lib/` and their models' specify blocks into `build/verilog/` (`doc/characterisation.md`); `make` runs it before signoff |
+| `make lib` | copies the built Liberty and models into `lib/` and `cells/`, after a change of circuit or layout, and writes `doc/kit_comparison.md` (`checks/kit_compare.py`), each cell's area, delay, energy and leakage at tt beside its kit counterpart |
+| `make bench-characterise` | characterises into `build/bench-characterise/` and prints the process count and time of each corner |
 | `make personality` | XORs the GDS of the two personalities of each camouflaged cell on every layer but lvtn (125/44), and fails on any difference, naming the cell, the layer and a box; `make test` runs it |
 | `make release-check` | runs `make personality`, `make window` and `signoff run signoff/pavise.toml --release` |
 | `make area` | prints each cell's area and width in sites beside its kit counterpart, from the last signoff run and the kit's Liberty (its LEF for the tap and filler) |

@@ -1,0 +1,49 @@
+# Characterisation
+
+`python3 -m characterise` (`make liberty`) writes `build/lib/pavise__CORNER.lib` at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 and the models with their specify blocks in `build/verilog/`. `make lib` copies both into `lib/` and `cells/NAME/`, and signoff's rebuilt check holds the committed files to the built ones. Every simulation runs on the netlist that `signoff extract` writes, with the kit's models from `libs.tech/combined` at the corner's process, temperature and supply, at reltol 1e-5 and one thread a process. The wells sit on the rails.
+
+The characteriser takes the inverter, the latch and the clock gate. The camouflaged pair is not characterised yet, so it is absent from the Liberty, and its rows stand in `signoff/pending`.
+
+## Tables
+
+| figure | how it is taken |
+|---|---|
+| delay | from the input's 50% crossing to the output's, at 5 input slews by 5 loads |
+| transition | from 20% to 80% of the supply, or back, on the same runs |
+| energy | charge from VPWR over the switching window times the supply, less the leakage over the window and, for a rising output, the load's C V^2, in pJ |
+| input capacitance | charge into the pin over its rise and over its fall at 0.15 ns, over the supply, with the other inputs at a state that lets the output follow |
+| setup, hold | searched to 0.3 ps for each clock slew by each data slew of 0.01, 0.15 and 1.5 ns, for a rising and a falling data pin |
+| pulse width | narrowest high pulse of the clock pin that still writes the latch (the wider over both written levels) or still lifts GCLK to 90% of the supply |
+| leakage | mean supply current from 1 ms to 1.9 ms after each state is set, times the supply |
+
+Input slews are 0.01, 0.05, 0.15, 0.5 and 1.5 ns, measured from 20% to 80% as in the kit's Liberty, so a straight ramp takes the slew over 0.6 from rail to rail. The loads follow the drive:
+
+| cell | loads (pF) |
+|---|---|
+| pavise_inv_8 | 0.0005, 0.005, 0.02, 0.08, 0.29 |
+| pavise_latch_high_1 | 0.0005, 0.002, 0.006, 0.02, 0.08 |
+| pavise_clock_gate_4 | 0.0005, 0.004, 0.015, 0.06, 0.2 |
+
+A setup passes when the new level reaches the output no more than 10% later than with the data 3 ns ahead, as in the kit. A hold passes when the output stays within a tenth of the supply of its old level, and for the clock gate when GCLK also keeps its latched level. The leakage runs last 2 ms because the node between two series devices that are both off settles through leakage alone. A scratch run of 30 ns, not kept, gave about 1.3 nW for a stored state of the latch where the 2 ms run gives 32 pW.
+
+## Arcs
+
+| cell | arcs | constraints |
+|---|---|---|
+| pavise_inv_8 | A to Y, negative unate | |
+| pavise_latch_high_1 | D to Q while GATE is high; GATE rising to Q | setup and hold of D against GATE falling; high pulse of GATE |
+| pavise_clock_gate_4 | CLK to GCLK, with the enable latched high | setup and hold of GATE against CLK rising; high pulse of CLK |
+
+The clock gate is written as `clock_gating_integrated_cell : "latch_posedge"` with the state function `(CLK*IQ)`. The specify blocks take each delay, setup, hold and width at the tt table's middle point.
+
+## Processes
+
+Each table, each setup, hold or pulse search, the input capacitances of a cell and its leakage states take one ngspice process each, 24 a corner and 72 in all, on one pool of as many workers as the machine has cores. `make bench-characterise` runs the same into `build/bench-characterise/` and prints the process count of each corner, the time after the start at which its last process finished, and the whole wall time. A run of `make lib` on 8 cores with nothing else running took 385 s: tt was done at 173 s, ss at 283 s and ff at 385 s.
+
+## Results
+
+`doc/kit_comparison.md` puts each characterised cell beside its kit counterpart at tt. The inverter's pull-ups are pfet_01v8, so its leakage at tt is about 340 times that of the kit's inv_8, whose pull-ups are pfet_01v8_hvt. signoff's arcs check confirms the inverter's leakage states. The latch and the clock gate, with pfet_01v8_hvt pull-ups, leak 4 to 7 times as much as theirs.
+
+## Tests
+
+`tests/test_characterise.py` checks the parsing of ngspice's lines, that a failed deck is named and that a garbled netlist stops its corner with no Liberty and no model written, the wider pulse width of the two written levels in either order, and the inverter's rise plus fall energy at 0.15 ns and 0.02 pF against a second deck that runs one whole cycle, within 5%. signoff's arcs check simulates the delays, transitions, constraints, capacitances, three leakage states and each pin's rise plus fall energy again.
