@@ -96,6 +96,12 @@ def constraint_deck(cell, corner, netlist, kind, data_edge, slews, pdk):
     return "\n".join(lines)
 
 
+def on_time():
+    """The reference run works; a later one works if its delay has not grown past the degrade."""
+    return ["    if step lt 0", "      let verdict = 1", "    else", f"      if delay le reference*{1 + DEGRADE}",
+            "        let verdict = 1", "      end", "    end"]
+
+
 def verdict_lines(kind, latch, new, vdd, output, clock, clock_mid, data_rises):
     """Set verdict to 1 where the cell works, and delay for the reference run."""
     lines = ["  let delay = 0", "  let verdict = 0"]
@@ -105,13 +111,7 @@ def verdict_lines(kind, latch, new, vdd, output, clock, clock_mid, data_rises):
             f"  if abs(final - {new * vdd}) lt tenth",
             f"    meas tran output_time when v({output})=$&half cross=last",
             "    let delay = output_time*1e9 - data_mid",
-            "    if step lt 0",
-            "      let verdict = 1",
-            "    else",
-            f"      if delay le reference*{1 + DEGRADE}",
-            "        let verdict = 1",
-            "      end",
-            "    end",
+            *on_time(),
             "  end",
         ]
     elif kind == "setup":
@@ -122,13 +122,7 @@ def verdict_lines(kind, latch, new, vdd, output, clock, clock_mid, data_rises):
                 "  if output_peak gt half",
                 f"    meas tran output_time when v({output})=$&half rise=1 from={clock_mid - 1}e-9",
                 f"    let delay = output_time*1e9 - {clock_mid}",
-                "    if step lt 0",
-                "      let verdict = 1",
-                "    else",
-                f"      if delay le reference*{1 + DEGRADE}",
-                "        let verdict = 1",
-                "      end",
-                "    end",
+                *on_time(),
                 "  end",
             ]
         else:

@@ -135,4 +135,4 @@ The severities are these.
      - With a low latched level, GATE rising late in the high phase under a slow falling CLK, or just past the hold time, gives a GCLK pulse outside the measured window, which opens the output latches while the domino outputs are low.
      - blocks function
      - For a low latched level the 10% limit holds from before CLK rises until CLK has fallen and the latch has settled, and the bench also runs at the slowest characterised CLK slew.
-     - ``benches/glitch.sp`` holds a low latched level from 2.5 ns before CLK rises until 2 ns after CLK's 50% fall, and runs at CLK slews of 0.1 ns and 1.5 ns, the largest index of the kit's hd tables. The characteriser's slowest CLK slew is set with Liberty, so ``plan:review:S3`` stays until then.
+     - ``benches/glitch.sp`` holds a low latched level from 2.5 ns before CLK rises until 2 ns after CLK's 50% fall, and runs at CLK slews of 0.1 ns and 1.5 ns, the largest index of the kit's hd tables. The characteriser's slowest input slew is also 1.5 ns (``doc/characterisation.md``). Row gate_glitch passes at both slews in signoff's spec check (``doc/cells.md``).

@@ -70,7 +70,7 @@ The row is 5.10 um tall against the kit's 2.72 um, so a cell of as many sites as
 
 ## Clock gate glitch
 
-`benches/glitch.sp` prints glitch.gclk_deviation_pct, the largest departure of GCLK from its latched level while GATE moves during the high phase of CLK, in % of the supply. GCLK carries 2 fF, since a light load filters least. CLK has a high phase of 4 ns and runs at slews of 0.1 ns and 1.5 ns, the second being the largest slew index of the kit's hd tables. Slews run from 20% to 80% of the supply, as in the kit's Liberty, so a ramp takes the slew divided by 0.6 from rail to rail.
+`benches/glitch.sp` prints glitch.gclk_deviation_pct, the largest departure of GCLK from its latched level while GATE moves during the high phase of CLK, in % of the supply. GCLK carries 2 fF, since a light load filters least. CLK has a high phase of 4 ns and runs at slews of 0.1 ns and 1.5 ns, the second being the largest slew index of the kit's hd tables and of the project's Liberty. Slews run from 20% to 80% of the supply, as in the kit's Liberty, so a ramp takes the slew divided by 0.6 from rail to rail.
 
 For each latched level and slew the deck first bisects the hold time, to under 1 ps, as the earliest move of GATE away from the latched level that no longer changes GCLK at the end of the high phase. GATE then moves at six times from 20 ps past the hold time to 0.2 ns before CLK falls. In one set of runs it moves away from the latched level and stays, and in the other it moves away just past the hold time and comes back at each later time.
 
