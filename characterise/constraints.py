@@ -74,26 +74,31 @@ def constraint_deck(cell, corner, netlist, kind, data_edge, slews, pdk):
                 f"  meas tran final find v({output}) at={STOP_NS * 0.99}e-9",
             ]
             lines += verdict_lines(kind, latch, new, vdd, output, clock, clock_mid, data_rises)
-            lines += [
-                "  if step lt 0",
-                "    let const.reference = delay",
-                "    if verdict eq 0",
-                f'      echo "error: {kind} of {data} does not pass at {HIGH_NS} ns, clock slew {clock_slew}"',
-                "    end",
-                "  else",
-                "    if verdict eq 1",
-                "      let const.upper = offset",
-                "    else",
-                "      let const.lower = offset",
-                "    end",
-                "  end",
-                "  destroy all",
-                "  let const.step = step + 1",
-                "end",
-                f'echo "constraint {clock_slew} {data_slew} $&upper"',
-            ]
+            lines += ["  if step lt 0", "    let const.reference = delay", "  end"]
+            lines += search_step("offset", f"{kind} of {data} does not pass at {HIGH_NS} ns, clock slew {clock_slew}")
+            lines.append(f'echo "constraint {clock_slew} {data_slew} $&upper"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def search_step(variable, failure):
+    """Close one step of a bisection: the first run at the upper end must work, later ones halve the range."""
+    return [
+        "  if step lt 0",
+        "    if verdict eq 0",
+        f'      echo "error: {failure}"',
+        "    end",
+        "  else",
+        "    if verdict eq 1",
+        f"      let const.upper = {variable}",
+        "    else",
+        f"      let const.lower = {variable}",
+        "    end",
+        "  end",
+        "  destroy all",
+        "  let const.step = step + 1",
+        "end",
+    ]
 
 
 def on_time():
@@ -229,23 +234,8 @@ def pulse_deck(cell, corner, netlist, slews, pdk, stored=0):
             lines += [f"  meas tran output_peak max v({output}) from={start_ns - 1}e-9 to={STOP_NS}e-9",
                       "  let verdict = 0",
                       "  if output_peak gt ninetieth", "    let verdict = 1", "  end"]
-        lines += [
-            "  if step lt 0",
-            "    if verdict eq 0",
-            f'      echo "error: a {HIGH_NS} ns pulse of {clock} does not work at slew {slew}"',
-            "    end",
-            "  else",
-            "    if verdict eq 1",
-            "      let const.upper = width",
-            "    else",
-            "      let const.lower = width",
-            "    end",
-            "  end",
-            "  destroy all",
-            "  let const.step = step + 1",
-            "end",
-            f'echo "pulse {slew} $&upper"',
-        ]
+        lines += search_step("width", f"a {HIGH_NS} ns pulse of {clock} does not work at slew {slew}")
+        lines.append(f'echo "pulse {slew} $&upper"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -42,7 +42,7 @@ def run(deck, cells, parameters):
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
                                 timeout=600)
     output = result.stdout + result.stderr
-    values = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-0-9.e+]+)\s*$", output, flags=re.M)}
+    values = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-0-9.eE+]+)\s*$", output, flags=re.M)}
     return values, output
 
 

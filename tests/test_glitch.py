@@ -1,10 +1,7 @@
-import re
-import subprocess
-import tempfile
 import unittest
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from tests.test_benches import run
+
 SUPPLY = 1.8
 PORTS = "CLK GATE VGND VNB VPB VPWR GCLK"
 
@@ -50,16 +47,7 @@ def cell(template, high=0.0, low=0.0, ports=PORTS):
 
 
 def glitch(subcircuit):
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "run.sp"
-        title, rest = (ROOT / "benches" / "glitch.sp").read_text().split("\n", 1)
-        path.write_text(f"{title}\n.param vdd={SUPPLY}\n.option reltol=1e-5\n{subcircuit}{rest}")
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                                timeout=300)
-    output = result.stdout + result.stderr
-    values = {name: float(value) for name, value in
-              re.findall(r"^(\w+) = ([-0-9.eE+]+)\s*$", output, flags=re.M)}
-    return values, output
+    return run("glitch.sp", subcircuit, f".param vdd={SUPPLY}\n.option reltol=1e-5\n")
 
 
 # the latch closes ln 2 of 1 ps after CLK passes 80% of its edge, which takes slew/0.6 from rail

@@ -1,11 +1,8 @@
-import re
-import subprocess
-import tempfile
 import unittest
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from tests.test_benches import run
+
 SUPPLY = 1.95
 PORTS = "A B CLK VGND VNB VPB VPWR Y"
 MIDDLE_NS = 10 + 500 / 2
@@ -53,17 +50,7 @@ def pair(and_cell=None, or_cell=None):
 
 
 def keeper(cells):
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "run.sp"
-        title, rest = (ROOT / "benches" / "keeper.sp").read_text().split("\n", 1)
-        parameters = f".param vdd={SUPPLY} evaluate_ns=500 noise_pct=20\n.option reltol=1e-5\n"
-        path.write_text(title + "\n" + parameters + cells + rest)
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                                timeout=300)
-    output = result.stdout + result.stderr
-    values = {name: float(value) for name, value in
-              re.findall(r"^(\w+) = ([-0-9.eE+]+)\s*$", output, flags=re.M)}
-    return values, output
+    return run("keeper.sp", cells, f".param vdd={SUPPLY} evaluate_ns=500 noise_pct=20\n.option reltol=1e-5\n")
 
 
 # D follows its drive with a 0.01 ps time constant, which lags the pulse's 0.5 ns ramp by 0.0005% of
