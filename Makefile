@@ -4,15 +4,15 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT
 
 # debian packages that make setup installs; the kit, magic, netgen, klayout, ngspice, openroad,
-# python 3.11 and signoff come with the machine
-DEBIAN_PACKAGES = cmake g++ make gawk python3 libtomlplusplus-dev catch2
+# python 3.11 (PYTHON_EXE) and signoff come with the machine
+DEBIAN_PACKAGES = cmake g++ make gawk libtomlplusplus-dev catch2
 MACHINE_TOOLS = magic netgen klayout ngspice openroad signoff
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PAVISE = build/generator/pavise
 TEMPLATE = tech/template.toml
 STICKS = $(wildcard cells/*/*.stick)
-CELLS = $(shell $(PYTHON_EXE) -c 'import tomllib; print(*tomllib.load(open("signoff/pavise.toml", "rb"))["library"]["cells"])')
+CELLS = $(shell $(PYTHON_EXE) -c 'from pavise import configuration; print(*configuration.cells())')
 
 GDS = $(CELLS:%=build/gds/%.gds)
 
@@ -22,16 +22,19 @@ stage = @start=$$(date +%s.%N); $(2) || exit 1; \
 
 LEF = $(CELLS:%=build/lef/%.lef) build/lef/pavise_site.lef
 TRACKS = build/tech/pavise_tracks.tcl
+EXTRACTED = build/extracted/.stamp
+LIBERTY = build/lib/.stamp
 
-.PHONY: all setup test unit generator layout views bands extract signoff area personality release-check window window-point liberty lib bench-characterise lef router bench-generator sizing clean
+.PHONY: all setup test unit generator layout views view-tests extract signoff signoff-tests area personality \
+	release-check window liberty lib speed-characterise lef router speed-generator sizing clean
 .DELETE_ON_ERROR:
 
 define build
-	$(call stage,views,$(MAKE) --no-print-directory views bands personality extract)
+	$(call stage,views,$(MAKE) --no-print-directory views view-tests personality extract)
 	$(call stage,characterise,$(MAKE) --no-print-directory liberty)
 	$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 	$(MAKE) --no-print-directory area
-	$(call stage,window-point,$(MAKE) --no-print-directory window-point)
+	$(call stage,signoff-tests,$(MAKE) --no-print-directory signoff-tests)
 endef
 
 all: setup
@@ -86,80 +89,90 @@ build/lef/%.lef: build/mag/.stamp views/lef.tcl views/common.tcl
 
 build/lef/pavise_site.lef: views/site_lef.py $(TEMPLATE)
 	mkdir -p build/lef
-	python3 views/site_lef.py $@
+	$(PYTHON_EXE) views/site_lef.py $@
 
 $(TRACKS): views/tracks.py views/site_lef.py $(TEMPLATE)
-	python3 views/tracks.py $@
+	$(PYTHON_EXE) views/tracks.py $@
 
 # committed abstracts and tracks, after a layout or template change
 lef: $(LEF) $(TRACKS)
 	cp $(LEF) lef/
 	cp $(TRACKS) tech/
 
-bands: $(GDS)
-	PAVISE_GDS=build/gds $(PYTHON_EXE) -m unittest tests.test_views.LibraryHints tests.test_views.PairHints
+# tests of the built GDS
+view-tests: $(GDS)
+	$(PYTHON_EXE) -m tests.stages views
 
 # the personalities of each camouflaged cell differ in lvtn alone
 personality: $(GDS)
-	$(PYTHON_EXE) checks/personality.py
+	$(PYTHON_EXE) -m checks.personality
 
-extract: $(GDS) $(LEF)
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) $(LEF) signoff/pavise.toml
 	signoff extract signoff/pavise.toml
-
-# the characteriser's Liberty in build/lib must be there for the rebuilt check
-signoff: views bands extract
-	signoff run signoff/pavise.toml
+	touch $@
 
 # Liberty at the three corners and the models' specify blocks, into build/
-liberty: extract
-	python3 -m characterise
+liberty: $(LIBERTY)
 
-# committed Liberty and models, after a change of circuit or layout
-lib: liberty
+$(LIBERTY): $(EXTRACTED) $(wildcard characterise/*.py pavise/*.py cells/*/*.cdl cells/*/*.v lef/*.lef) \
+		signoff/pavise.limits.toml
+	$(PYTHON_EXE) -m characterise
+	touch $@
+
+# the rebuilt check compares the committed views with these
+signoff: views $(LIBERTY)
+	signoff run signoff/pavise.toml
+
+# tests that read signoff's report
+signoff-tests:
+	$(PYTHON_EXE) -m tests.stages signoff
+
+# committed Liberty and models, after a change of circuit or layout; the stamp is touched again because
+# the copied models are the ones it built
+lib: $(LIBERTY)
 	mkdir -p lib
 	cp build/lib/*.lib lib/
 	for model in build/verilog/*.v; do name=$$(basename $$model .v); cp $$model cells/$$name/; done
-	python3 checks/kit_compare.py
+	touch $(LIBERTY)
+	$(PYTHON_EXE) -m reports.kit_compare
 
-bench-characterise: extract
-	python3 -m characterise --out build/bench-characterise/lib --verilog build/bench-characterise/verilog \
-		--work build/bench-characterise/work
+speed-characterise: $(EXTRACTED)
+	$(PYTHON_EXE) -m characterise --out build/speed-characterise/lib --verilog build/speed-characterise/verilog \
+		--work build/speed-characterise/work
 
 # the whole switching window table on the extracted netlists
-window: extract
-	python3 checks/window.py
-
-# one point of the table against signoff's spec figure there, after a signoff run
-window-point:
-	$(PYTHON_EXE) -m unittest tests.test_window_signoff
+window: $(EXTRACTED)
+	$(PYTHON_EXE) -m checks.window
 
 # no release is cut unless this passes
-release-check: personality
+release-check: personality views $(LIBERTY)
 	$(MAKE) --no-print-directory window
 	signoff run signoff/pavise.toml --release
 
 # area of each cell beside its kit counterpart, from the last signoff run
 area:
-	python3 checks/area.py
+	$(PYTHON_EXE) -m reports.area
 
 # unit tests, then the whole build
 unit: $(PAVISE)
 	ctest --test-dir build/generator --output-on-failure -j $(JOBS)
-	$(PYTHON_EXE) -m unittest tests.test_views.HintCases tests.test_router_check tests.test_sizing tests.test_tracks tests.test_benches tests.test_candidates tests.test_area tests.test_glitch tests.test_personality tests.test_window tests.test_keeper tests.test_characterise tests.test_kit_compare
+	$(PYTHON_EXE) -m tests.stages unit
 
 test: setup
 	$(call stage,unit,$(MAKE) --no-print-directory unit)
 	$(build)
 
 router: $(PAVISE)
-	python3 checks/router.py tests/cases/router
+	$(PYTHON_EXE) -m reports.router tests/cases/router
 
-bench-generator: $(PAVISE)
-	@mkdir -p build/bench-generator
-	@for stick in $(STICKS); do $(PAVISE) --template $(TEMPLATE) --out build/bench-generator $$stick || exit 1; done
+speed-generator: $(PAVISE)
+	@mkdir -p build/speed-generator
+	@for stick in $(STICKS); do $(PAVISE) --template $(TEMPLATE) --out build/speed-generator $$stick || exit 1; done
 
 sizing:
-	python3 cells/pavise_camo2_1/sizing.py
+	$(PYTHON_EXE) -m study.window.sizing
 
 clean:
 	rm -rf build

@@ -8,12 +8,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from characterise import liberty, verilog
-from characterise.cells import CELLS, CONSTRAINT_SLEWS, SLEWS
+from pavise import configuration
+from characterise.cells import CONSTRAINT_SLEWS, SLEWS, CellError, library_cells
 from characterise.constraints import characterise_constraint, characterise_leakage, characterise_pulse
 from characterise.simulate import SimulationError
 from characterise.tables import characterise_capacitance, characterise_table
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 CAPACITANCE_SLEW = 0.15
 
 
@@ -23,6 +23,19 @@ def lef_area(path):
     if not size:
         raise SimulationError(f"{path}: no SIZE")
     return float(size.group(1)) * float(size.group(2))
+
+
+# the deck instantiates the extracted cell in the CDL's port order
+def netlist_ports(path, name, ports):
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise SimulationError(f"no extracted netlist {path}")
+    found = re.search(r"^\.subckt\s+" + re.escape(name) + r"((?:[ \t]+\S+)*)[ \t]*$", text, flags=re.M | re.I)
+    if not found:
+        raise SimulationError(f"{path}: no .subckt {name}")
+    if found.group(1).split() != list(ports):
+        raise SimulationError(f"{path}: ports {found.group(1).strip()} against the CDL's {' '.join(ports)}")
 
 
 def tasks(name, cell, corner, netlist, folder, pdk):
@@ -65,7 +78,7 @@ def assemble(cell, outcomes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m characterise", description="Liberty of the row cells")
+    parser = argparse.ArgumentParser(prog="characterise", description="Liberty of the row cells")
     parser.add_argument("--limits", type=Path, default=Path("signoff/pavise.limits.toml"))
     parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
     parser.add_argument("--lef", type=Path, default=Path("lef"))
@@ -73,23 +86,33 @@ def main(argv=None):
     parser.add_argument("--verilog", type=Path, default=Path("build/verilog"))
     parser.add_argument("--work", type=Path, default=Path("build/characterise"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
-    parser.add_argument("--corners", nargs="*", default=list(CORNERS))
-    parser.add_argument("--cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--corners", nargs="*", help="only these corners")
+    parser.add_argument("--cells", nargs="*", help="only these cells")
     arguments = parser.parse_args(argv)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    command = "python3 -m characterise"
+    command = "make liberty"
 
     try:
+        cells, left_out = library_cells()
+        if arguments.corners is None:
+            arguments.corners = configuration.liberty_corners()
+        for name, reason in left_out:
+            print(f"characterise: {name} left out, as signoff/pending says: {reason}")
+        if arguments.cells is None:
+            arguments.cells = list(cells)
+        unknown = [name for name in arguments.cells if name not in cells]
+        if unknown:
+            raise SimulationError(f"no recipe for {', '.join(unknown)}")
         limits = tomllib.loads(arguments.limits.read_text())
         corners = {corner["name"]: corner for corner in limits["corner"]}
         areas = {name: lef_area(arguments.lef / f"{name}.lef") for name in arguments.cells}
         for name in arguments.cells:
-            if not (arguments.netlists / f"{name}.spice").is_file():
-                raise SimulationError(f"no extracted netlist {arguments.netlists / f'{name}.spice'}")
+            netlist_ports(arguments.netlists / f"{name}.spice", name, cells[name]["ports"])
         unknown = [name for name in arguments.corners if name not in corners]
         if unknown:
             raise SimulationError(f"no corner {', '.join(unknown)} in {arguments.limits}")
-    except (OSError, KeyError, SimulationError, tomllib.TOMLDecodeError) as error:
+    except (OSError, KeyError, SimulationError, CellError, configuration.ConfigurationError,
+            tomllib.TOMLDecodeError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 
@@ -102,7 +125,7 @@ def main(argv=None):
             folder = arguments.work / corner_name / name
             netlist = arguments.netlists / f"{name}.spice"
             work += [(corner_name, name, key, function)
-                     for key, function in tasks(name, CELLS[name], corner, netlist, folder, pdk)]
+                     for key, function in tasks(name, cells[name], corner, netlist, folder, pdk)]
     outcomes = {}
     errors = {}
     finished = {}
@@ -129,8 +152,8 @@ def main(argv=None):
             print(f"characterise: {corner_name}: no Liberty written", file=sys.stderr)
             failed = True
             continue
-        results = {name: assemble(CELLS[name], outcomes[corner_name][name]) for name in arguments.cells}
-        text = liberty.library(corner, CELLS, areas, results, SLEWS, CONSTRAINT_SLEWS, command)
+        results = {name: assemble(cells[name], outcomes[corner_name][name]) for name in arguments.cells}
+        text = liberty.library(corner, cells, areas, results, SLEWS, CONSTRAINT_SLEWS, command)
         arguments.out.mkdir(parents=True, exist_ok=True)
         target = arguments.out / f"pavise__{corner_name}.lib"
         partial = target.with_suffix(".lib.partial")
@@ -139,7 +162,7 @@ def main(argv=None):
         print(f"characterise: wrote {target}")
         if corner_name == "tt_025C_1v80":
             for name, result in results.items():
-                block = verilog.specify(dict(CELLS[name], name=name), result, SLEWS, CONSTRAINT_SLEWS)
+                block = verilog.specify(dict(cells[name], name=name), result, SLEWS, CONSTRAINT_SLEWS)
                 model = arguments.verilog / f"{name}.v"
                 verilog.write_specify(Path("cells") / name / f"{name}.v", model, block)
                 print(f"characterise: wrote {model}")

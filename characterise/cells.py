@@ -1,12 +1,12 @@
+from pavise import configuration
+
 SLEWS = [0.01, 0.05, 0.15, 0.5, 1.5]
 CONSTRAINT_SLEWS = [0.01, 0.15, 1.5]
 
 # arcs: the related pin ramps at 'at' ns from the level its steps leave it at; steps are (ns, level)
-CELLS = {
+RECIPES = {
     "pavise_inv_8": {
-        "inputs": ["A"],
-        "outputs": {"Y": "(!A)"},
-        "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+        "functions": {"Y": "(!A)"},
         "loads": [0.0005, 0.005, 0.02, 0.08, 0.29],
         "footprint": "pavise_inv",
         "arcs": [
@@ -19,9 +19,7 @@ CELLS = {
         "leakage": [{"A": 0}, {"A": 1}],
     },
     "pavise_latch_high_1": {
-        "inputs": ["D", "GATE"],
-        "outputs": {"Q": "IQ"},
-        "ports": ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"],
+        "functions": {"Q": "IQ"},
         "loads": [0.0005, 0.002, 0.006, 0.02, 0.08],
         "footprint": "pavise_latch_high",
         "latch": {"data_in": "D", "enable": "GATE"},
@@ -42,9 +40,7 @@ CELLS = {
         "leakage": [{"D": 0, "GATE": 1}, {"D": 1, "GATE": 1}, {"D": 0, "GATE": 0, "Q": 1}, {"D": 1, "GATE": 0, "Q": 0}],
     },
     "pavise_clock_gate_4": {
-        "inputs": ["CLK", "GATE"],
-        "outputs": {"GCLK": "(CLK*IQ)"},
-        "ports": ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"],
+        "functions": {"GCLK": "(CLK*IQ)"},
         "loads": [0.0005, 0.004, 0.015, 0.06, 0.2],
         "footprint": "pavise_clock_gate",
         "clock_gate": True,
@@ -61,3 +57,40 @@ CELLS = {
         "leakage": [{"CLK": 0, "GATE": 0}, {"CLK": 0, "GATE": 1}],
     },
 }
+
+
+class CellError(Exception):
+    pass
+
+
+def library_cells(path=configuration.CONFIGURATION, pending=configuration.PENDING):
+    """Each logic cell's recipe with its CDL pins, and the logic cells left out with their pending reason."""
+    try:
+        names = configuration.cells(path)
+        found, left_out = {}, []
+        for name in names:
+            ports, directions = configuration.pins(name, path)
+            logic = [port for port in ports if port not in configuration.SUPPLY_PINS]
+            if not logic:
+                continue
+            if name not in RECIPES:
+                reason = configuration.pending_reason(f"pavise:liberty:{name}", pending)
+                if reason is None:
+                    raise CellError(f"{name} has neither a recipe in characterise/cells.py nor a pending row "
+                                    f"pavise:liberty:{name}")
+                left_out.append((name, reason))
+                continue
+            recipe = RECIPES[name]
+            outputs = [port for port in logic if directions[port] == "O"]
+            if sorted(outputs) != sorted(recipe["functions"]):
+                raise CellError(f"{name}: the recipe gives functions of {', '.join(recipe['functions'])}, "
+                                f"the CDL's outputs are {', '.join(outputs)}")
+            found[name] = dict(recipe, ports=ports,
+                               inputs=[port for port in logic if directions[port] == "I"],
+                               outputs={port: recipe["functions"][port] for port in outputs})
+    except configuration.ConfigurationError as error:
+        raise CellError(str(error))
+    stale = [name for name in RECIPES if name not in names]
+    if stale:
+        raise CellError(f"recipes for cells that are not in the library: {', '.join(stale)}")
+    return found, left_out

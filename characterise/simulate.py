@@ -2,6 +2,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from pavise import configuration
+
 # kit thresholds: delays at 50%, slews from 20% to 80% of the supply
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
@@ -16,7 +18,7 @@ def header(corner, pdk, title):
     return "\n".join([
         title,
         f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner['process']}",
-        ".option reltol=1e-5",
+        configuration.spice_options(),
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ])

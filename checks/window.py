@@ -9,7 +9,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-CELLS = ("pavise_camo_and2_1", "pavise_camo_or2_1")
+from pavise import configuration
+
 FIGURES = ("and2_margin_mv", "or2_margin_mv", "camo2_delay_ns", "and2_offset_mv", "or2_offset_mv")
 NODES = ("X", "R_AND", "R_OR")
 
@@ -52,18 +53,29 @@ def split_bench(path):
     return "\n".join(body[:start]), "\n".join(body[start + 1:end])
 
 
-def deck(title, section, seed, points, parameters, netlists, circuit, control, pdk):
+def bench_cells(circuit, library):
+    """The library's cells that the bench instantiates."""
+    found = [cell for cell in library if re.search(rf"^x\S*\s.*\b{re.escape(cell)}\s*$", circuit, flags=re.M | re.I)]
+    if not found:
+        raise WindowError("the bench instantiates no cell of the library")
+    return found
+
+
+def deck(title, section, seed, points, parameters, netlists, cells, circuit, control, pdk, options):
     """One ngspice deck that runs the bench at each (temperature, supply) point in turn."""
     first_temperature, first_supply = points[0]
-    option = f".option reltol=1e-5 seed={seed}" if seed is not None else ".option reltol=1e-5"
     lines = [
         title,
         f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {section}",
-        option,
+        options,
+    ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [
         f".temp {first_temperature}",
         f".param vdd={first_supply} " + " ".join(f"{key}={value}" for key, value in parameters.items()),
     ]
-    lines += [f".include {(Path(netlists) / f'{cell}.spice').resolve()}" for cell in CELLS]
+    lines += [f".include {(Path(netlists) / f'{cell}.spice').resolve()}" for cell in cells]
     lines += [circuit, ".control"]
     for index, (temperature, supply) in enumerate(points):
         # reset puts back the deck's temperature, so the option follows it
@@ -123,10 +135,10 @@ def run_group(folder, text, count):
     return results
 
 
-def capacitances(netlists):
+def capacitances(netlists, cells):
     """Total extracted capacitance on X, R_AND and R_OR of each cell, in fF."""
     found = {}
-    for cell in CELLS:
+    for cell in cells:
         path = Path(netlists) / f"{cell}.spice"
         try:
             text = path.read_text()
@@ -198,8 +210,11 @@ def main(argv=None):
     try:
         spec = specification(arguments.limits)
         circuit, control = split_bench(arguments.bench)
-        found = capacitances(arguments.netlists)
-    except (WindowError, OSError, KeyError, IndexError, TypeError, tomllib.TOMLDecodeError) as error:
+        cells = bench_cells(circuit, configuration.cells())
+        options = configuration.spice_options()
+        found = capacitances(arguments.netlists, cells)
+    except (WindowError, configuration.ConfigurationError, OSError, KeyError, IndexError, TypeError,
+            tomllib.TOMLDecodeError) as error:
         print(f"window: {error}", file=sys.stderr)
         return 1
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -227,7 +242,8 @@ def main(argv=None):
     # the three-point groups go first, so that the samples fill the cores at the end
     def work(group):
         name, section, seed, points, parameters = group
-        text = deck(title, section, seed, points, parameters, arguments.netlists, circuit, control, pdk)
+        text = deck(title, section, seed, points, parameters, arguments.netlists, cells, circuit, control, pdk,
+                    options)
         return run_group(arguments.out / name, text, len(points))
 
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:

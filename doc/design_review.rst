@@ -75,7 +75,7 @@ The severities are these.
      - One ngspice process for each table point loads the kit's models about 1,100 times a corner, which takes about 90 minutes for two corners on 2 cores.
      - blocks sign-off
      - One ngspice process covers a whole table or bisection, and CI prints each stage's time.
-     - ``python3 -m characterise`` runs each delay table, each setup, hold and pulse-width search and each cell's leakage states in one ngspice process, 72 processes for the three static cells at three corners on one pool of workers (``doc/characterisation.md``). ``.ci/run`` prints the time of each stage, characterisation included.
+     - ``make liberty`` runs each delay table, each setup, hold and pulse-width search and each cell's leakage states in one ngspice process, 72 processes for the three static cells at three corners on one pool of workers (``doc/characterisation.md``). ``.ci/run`` prints the time of each stage, characterisation included.
    * - R10
      - Sixteen row cells give 528 junctions, above the 500 that signoff lays outside a release, so some pairs are never checked in CI.
      - hides a fault
@@ -117,7 +117,7 @@ The severities are these.
      - Locked rows precharge_current2 and precharge_current3 hold the supply current under 100 nA with CLK low and every input high at ff, 125 C and 1.95 V, and the header fault names them. The both-high path pulls D through the comparator's clocked foot.
      - Row precharge_current2 passes in signoff at 22.7 nA (``benches/precharge.sp``), and the fault ``header_left_out`` (the header's gate on VGND, so it stays on through precharge) fails it in signoff's faults check. The both-high path ends on the clocked foot. ``pavise:spec:precharge_current3`` waits for the three-input pair.
    * - R18
-     - At least 27 nfets must sit in the p-well and a low-Vth device cannot share diffusion with one of another threshold, so one n row needs 31 sites for the two-input gate, while tapcell at the platform's 14 um leaves 29 to 30 sites in the first and last rows.
+     - At least 27 nfets must sit in the p-well and a low-Vth device cannot share diffusion with one of another threshold, so one n row needs 31 sites for the two-input gate, which is more than tapcell leaves between taps in the first and last rows at the platform's 14 um (README, "Using the library in a block").
      - blocks the block
      - A second n device row below the well edge, or the cell's own well and substrate taps and no place in the first and last rows. lvtn covers only the columns of low-Vth devices.
      - Pending rows ``plan:width:pavise_camo_and2_1`` and ``plan:width:pavise_camo_or2_1``. ``tests/test_tracks.py`` measures the gaps between taps at 14 um and at 14.72 um.

@@ -5,7 +5,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from checks import area
+from reports import area
 
 TEMPLATE = """
 [site]

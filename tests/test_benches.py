@@ -4,6 +4,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
+from pavise import configuration
+
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLY = 1.8
 EVALUATE_NS = 500
@@ -38,7 +40,7 @@ def run(deck, cells, parameters):
         path = Path(folder) / "run.sp"
         text = (ROOT / "benches" / deck).read_text()
         title, rest = text.split("\n", 1)
-        path.write_text(title + "\n" + parameters + cells + rest)
+        path.write_text(title + "\n" + configuration.spice_options() + "\n" + parameters + cells + rest)
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
                                 timeout=600)
     output = result.stdout + result.stderr
@@ -47,7 +49,7 @@ def run(deck, cells, parameters):
 
 
 def window(and_cell, or_cell):
-    parameters = f".param vdd={SUPPLY} evaluate_ns={EVALUATE_NS} sense_ns={SENSE_NS}\n.option reltol=1e-5\n"
+    parameters = f".param vdd={SUPPLY} evaluate_ns={EVALUATE_NS} sense_ns={SENSE_NS}\n"
     return run("window.sp", and_cell + or_cell, parameters)
 
 

@@ -1,12 +1,10 @@
-import importlib.util
 import tempfile
 import unittest
 from pathlib import Path
 
+from study.window import candidates
+
 ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("candidates", ROOT / "cells" / "pavise_camo2_1" / "candidates.py")
-candidates = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(candidates)
 
 FIGURES = "and2_margin_mv = {and_mv}\nor2_margin_mv = {or_mv}\ncamo2_delay_ns = 1.5\nand2_offset_mv = -3\nor2_offset_mv = 4\n"
 

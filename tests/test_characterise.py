@@ -8,11 +8,13 @@ from pathlib import Path
 from unittest import mock
 
 from characterise import constraints, simulate
+from characterise import __main__ as characterise_main
 from characterise.__main__ import main
-from characterise.cells import CELLS
+from characterise import cells
 from characterise.tables import characterise_table
 
 ROOT = Path(__file__).resolve().parent.parent
+CELLS, _ = cells.library_cells()
 TT = {"name": "tt_025C_1v80", "process": "tt", "temp": 25, "vdd": 1.8}
 INVERTER = dict(CELLS["pavise_inv_8"], name="pavise_inv_8")
 SCHEMATIC = ROOT / "cells" / "pavise_inv_8" / "pavise_inv_8.cdl"
@@ -53,6 +55,85 @@ class FailedRun(unittest.TestCase):
             self.assertIn("no Liberty written", errors.getvalue())
             self.assertFalse((folder / "lib").exists())
             self.assertFalse((folder / "verilog").exists())
+
+
+class LibraryCells(unittest.TestCase):
+    """Cells come from signoff's list, pins from the CDL, and a recipe-less logic cell needs a pending row."""
+
+    CONFIGURATION = """[library]
+cells = [{names}]
+schematic = "{folder}/{{cell}}.cdl"
+"""
+
+    def library(self, folder, schematics, names=None, pending=""):
+        folder = Path(folder)
+        for name, text in schematics.items():
+            (folder / f"{name}.cdl").write_text(text)
+        names = list(schematics) if names is None else names
+        configuration = folder / "pavise.toml"
+        configuration.write_text(self.CONFIGURATION.format(names=", ".join(f'"{name}"' for name in names),
+                                                           folder=folder))
+        (folder / "pending").write_text(pending)
+        with mock.patch.dict(cells.RECIPES, {"pavise_inv_8": cells.RECIPES["pavise_inv_8"]}, clear=True):
+            return cells.library_cells(configuration, folder / "pending")
+
+    INVERTER_CDL = SCHEMATIC.read_text()
+    TAP = ".subckt pavise_tap_1 VGND VPWR\n*.PININFO VGND:I VPWR:I\n.ends\n"
+    NAND = ".subckt pavise_nand2_1 A B VGND VNB VPB VPWR Y\n*.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I Y:O\n.ends\n"
+
+    def test_pins_come_from_the_cdl_and_row_parts_are_skipped(self):
+        with tempfile.TemporaryDirectory() as folder:
+            found, left_out = self.library(folder, {"pavise_inv_8": self.INVERTER_CDL, "pavise_tap_1": self.TAP})
+        self.assertEqual(list(found), ["pavise_inv_8"])
+        self.assertEqual(found["pavise_inv_8"]["ports"], ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+        self.assertEqual(found["pavise_inv_8"]["inputs"], ["A"])
+        self.assertEqual(found["pavise_inv_8"]["outputs"], {"Y": "(!A)"})
+        self.assertEqual(left_out, [])
+
+    def test_logic_cell_without_recipe_or_pending_row_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(cells.CellError, "pavise_nand2_1 has neither a recipe"):
+                self.library(folder, {"pavise_inv_8": self.INVERTER_CDL, "pavise_nand2_1": self.NAND},
+                             pending="pavise:liberty:pavise_nor*   not drawn\n")
+
+    def test_logic_cell_with_a_pending_row_is_left_out_with_its_reason(self):
+        with tempfile.TemporaryDirectory() as folder:
+            found, left_out = self.library(folder, {"pavise_inv_8": self.INVERTER_CDL, "pavise_nand2_1": self.NAND},
+                                           pending="pavise:liberty:pavise_nand*   not characterised yet\n")
+        self.assertEqual(list(found), ["pavise_inv_8"])
+        self.assertEqual(left_out, [("pavise_nand2_1", "not characterised yet")])
+
+    def test_recipe_outputs_against_the_cdl(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(cells.CellError, "the CDL's outputs are Z"):
+                self.library(folder, {"pavise_inv_8": self.INVERTER_CDL.replace(" Y", " Z")})
+
+    def test_recipe_of_a_cell_outside_the_library_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(cells.CellError, "not in the library: pavise_inv_8"):
+                self.library(folder, {"pavise_tap_1": self.TAP})
+
+    def test_missing_or_garbled_schematic_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(cells.CellError, "cannot read the schematic of pavise_inv_8"):
+                self.library(folder, {}, names=["pavise_inv_8"])
+            with self.assertRaisesRegex(cells.CellError, "unparsed pin"):
+                self.library(folder, {"pavise_inv_8": self.INVERTER_CDL.replace("Y:O", "Y=O")})
+            with self.assertRaisesRegex(cells.CellError, "PININFO names"):
+                self.library(folder, {"pavise_inv_8": self.INVERTER_CDL.replace(" VPWR:I", "")})
+
+
+class NetlistPorts(unittest.TestCase):
+    def test_ports_out_of_the_cdl_order_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "pavise_inv_8.spice"
+            path.write_text(".subckt pavise_inv_8 A VGND VNB VPB VPWR Y\n.ends\n")
+            characterise_main.netlist_ports(path, "pavise_inv_8", INVERTER["ports"])
+            path.write_text(".subckt pavise_inv_8 Y A VGND VNB VPB VPWR\n.ends\n")
+            with self.assertRaisesRegex(simulate.SimulationError, "against the CDL's A VGND"):
+                characterise_main.netlist_ports(path, "pavise_inv_8", INVERTER["ports"])
+            with self.assertRaisesRegex(simulate.SimulationError, "no extracted netlist"):
+                characterise_main.netlist_ports(Path(folder) / "absent.spice", "pavise_inv_8", INVERTER["ports"])
 
 
 class PulseWidth(unittest.TestCase):

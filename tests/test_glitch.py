@@ -47,7 +47,7 @@ def cell(template, high=0.0, low=0.0, ports=PORTS):
 
 
 def glitch(subcircuit):
-    return run("glitch.sp", subcircuit, f".param vdd={SUPPLY}\n.option reltol=1e-5\n")
+    return run("glitch.sp", subcircuit, f".param vdd={SUPPLY}\n")
 
 
 # the latch closes ln 2 of 1 ps after CLK passes 80% of its edge, which takes slew/0.6 from rail

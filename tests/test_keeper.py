@@ -50,7 +50,7 @@ def pair(and_cell=None, or_cell=None):
 
 
 def keeper(cells):
-    return run("keeper.sp", cells, f".param vdd={SUPPLY} evaluate_ns=500 noise_pct=20\n.option reltol=1e-5\n")
+    return run("keeper.sp", cells, f".param vdd={SUPPLY} evaluate_ns=500 noise_pct=20\n")
 
 
 # D follows its drive with a 0.01 ps time constant, which lags the pulse's 0.5 ns ramp by 0.0005% of

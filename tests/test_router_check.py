@@ -3,14 +3,12 @@ import io
 import os
 import shutil
 import stat
-import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "checks"))
-import router  # noqa: E402
+from reports import router
 
 PAVISE = Path(os.environ.get("PAVISE", ROOT / "build" / "generator" / "pavise"))
 CASES = ROOT / "tests" / "cases"

@@ -1,11 +1,6 @@
-import importlib.util
 import unittest
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("sizing", ROOT / "cells" / "pavise_camo2_1" / "sizing.py")
-sizing = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(sizing)
+from study.window import sizing
 
 SUPPLY = 1.8
 ORDER = ["00", "10", "01", "11", "10", "00", "11", "01", "00"]

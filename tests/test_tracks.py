@@ -233,7 +233,8 @@ class BlockRows(unittest.TestCase):
             faults, checked = pin_faults(self.plan, square, shift)
             self.assertEqual(len(faults), checked, shift)
 
-    # listed miss: the 61-site camouflaged pair fits no gap between taps (plan:width rows of signoff/pending)
+    # listed miss: the 61-site camouflaged pair fits no gap between taps of the first and last rows
+    # (plan:width rows of signoff/pending)
     @unittest.expectedFailure
     def test_taps_leave_room_for_the_widest_cell(self):
         widest = max(width for width, _, _ in self.cells.values())
@@ -242,12 +243,15 @@ class BlockRows(unittest.TestCase):
             self.assertTrue(room, row[0])
             self.assertGreaterEqual(min(room) * row[5], widest, row[0])
 
-    def test_platform_distance_leaves_29_to_30_sites(self):
-        for row in (self.platform_plan["rows"][0], self.platform_plan["rows"][-1]):
-            room = gaps(self.platform_plan, row)
-            self.assertTrue(room, row[0])
-            self.assertLessEqual(set(room), {29, 30}, row[0])
-
+    # the README's section on blocks states these gaps
+    def test_tap_gaps_at_both_distances(self):
+        for plan, edge_gap, inner_gap in ((self.platform_plan, 29, 59), (self.plan, 31, 63)):
+            rows = plan["rows"]
+            for row in (rows[0], rows[-1]):
+                self.assertEqual(set(gaps(plan, row)), {edge_gap}, row[0])
+            inner = [gap for row in rows[1:-1] for gap in gaps(plan, row)]
+            self.assertTrue(inner)
+            self.assertEqual(set(inner), {inner_gap})
 
 if __name__ == "__main__":
     unittest.main()

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from pavise import configuration
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "views"
 GDS = Path(os.environ.get("PAVISE_GDS", ROOT / "build" / "gds"))
@@ -17,8 +19,8 @@ with (ROOT / "tech" / "template.toml").open("rb") as stream:
 
 IMPLANTS = {"nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44)}
 BOUNDARY = (235, 4)
-ROW_PARTS = {"pavise_tap_1", "pavise_fill_1"}
-PAIR = {"pavise_camo_and2_1", "pavise_camo_or2_1"}
+ROW_PARTS = {cell for cell in configuration.cells() if not configuration.logic_pins(cell)}
+PAIR = {cell for group in configuration.camouflaged() for cell in group}
 
 
 # lvtn and hvtp cover only their gates, so they lie inside the band rather than fill it;
@@ -90,9 +92,10 @@ def write_gds(mag_folder, cell, out):
 
 
 class LibraryHints(unittest.TestCase):
+    stage = "views"
+
     def test_every_cell_carries_its_bands(self):
-        with (ROOT / "signoff" / "pavise.toml").open("rb") as stream:
-            cells = sorted(tomllib.load(stream)["library"]["cells"])
+        cells = sorted(configuration.cells())
         self.assertTrue(PAIR <= set(cells), f"cells/ lacks {PAIR - set(cells)}")
         for cell in cells:
             with self.subTest(cell=cell):
@@ -121,6 +124,8 @@ def pair_faults(and_gds, and_cell, or_gds, or_cell):
 
 
 class PairHints(unittest.TestCase):
+    stage = "views"
+
     def test_or_personality_adds_lvtn(self):
         for and_cell in sorted(cell for cell in PAIR if "_camo_and" in cell):
             or_cell = and_cell.replace("_camo_and", "_camo_or")

@@ -6,8 +6,10 @@ import unittest
 from pathlib import Path
 
 from checks import window
+from pavise import configuration
 from tests.test_benches import ROOT, behaviour
 
+PAIR = ("pavise_camo_and2_1", "pavise_camo_or2_1")
 SPEC = {"and_min": 1, "or_min": 1, "delay_max": 12}
 GOOD = {"and2_margin_mv": 50.0, "or2_margin_mv": 60.0, "camo2_delay_ns": 2.0, "and2_offset_mv": -5.0,
         "or2_offset_mv": 5.0, "worst": "and vector 1 timing 0"}
@@ -106,15 +108,15 @@ Cw3 r_and VGND 1.25e-15
 """
 
     def write(self, folder, text):
-        for cell in window.CELLS:
+        for cell in PAIR:
             (Path(folder) / f"{cell}.spice").write_text(text.format(cell=cell))
 
     def test_totals_against_a_hand_calculation(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, self.NETLIST)
-            found = window.capacitances(folder)
+            found = window.capacitances(folder, PAIR)
         # x: 1 + 0.5 fF; r_and: 0.5 + 1.25 fF; r_or: 2 fF
-        for cell in window.CELLS:
+        for cell in PAIR:
             self.assertAlmostEqual(found[cell]["X"], 1.5)
             self.assertAlmostEqual(found[cell]["R_AND"], 1.75)
             self.assertAlmostEqual(found[cell]["R_OR"], 2.0)
@@ -122,19 +124,30 @@ Cw3 r_and VGND 1.25e-15
     def test_missing_netlist_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(window.WindowError):
-                window.capacitances(folder)
+                window.capacitances(folder, PAIR)
 
     def test_node_without_capacitance_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, self.NETLIST.replace("Cw2 VGND r_or 2e-15\n", ""))
             with self.assertRaisesRegex(window.WindowError, "no capacitance on R_OR"):
-                window.capacitances(folder)
+                window.capacitances(folder, PAIR)
 
     def test_garbled_capacitor_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, self.NETLIST.replace("0.5e-15", "half"))
             with self.assertRaisesRegex(window.WindowError, "unparsed capacitor"):
-                window.capacitances(folder)
+                window.capacitances(folder, PAIR)
+
+
+class BenchCells(unittest.TestCase):
+    def test_cells_the_bench_instantiates(self):
+        circuit, _ = window.split_bench(ROOT / "benches" / "window.sp")
+        library = ["pavise_inv_8", "pavise_camo_or2_1", "pavise_camo_and2_1", "pavise_camo_and2_12"]
+        self.assertEqual(window.bench_cells(circuit, library), ["pavise_camo_or2_1", "pavise_camo_and2_1"])
+
+    def test_bench_without_a_library_cell_fails(self):
+        with self.assertRaisesRegex(window.WindowError, "instantiates no cell"):
+            window.bench_cells("xdut a b c pavise_camo_and2_1x\n* pavise_camo_and2_1\n", PAIR)
 
 
 class Points(unittest.TestCase):
@@ -151,7 +164,8 @@ class Points(unittest.TestCase):
         (cells / "pavise_camo_or2_1.spice").write_text(
             behaviour("pavise_camo_or2_1", f"0.85*{scale}", f"0.95*{scale}", 0.7))
         text = window.deck("behavioural window", "tt", None, points, {"evaluate_ns": 500, "sense_ns": 10}, cells,
-                           circuit, control, "/opt/pdk")
+                           window.bench_cells(circuit, PAIR), circuit, control, "/opt/pdk",
+                           configuration.spice_options())
         # behavioural cells need no models
         text = "\n".join(line for line in text.splitlines() if not line.startswith(".lib "))
         name = "_".join(str(value) for pair in points for value in pair)

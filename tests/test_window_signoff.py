@@ -20,13 +20,15 @@ def signoff_figures():
 class WindowAgainstSignoff(unittest.TestCase):
     """sf, 27 C, 1.80 V from make window's own runs against signoff's spec figure there."""
 
+    stage = "signoff"
+
     def test_one_point_agrees_with_signoff(self):
         expected = signoff_figures()
         self.assertEqual(set(expected), set(ROWS), f"{VALUES} lacks a row at {WHERE}")
 
         # 1.60 V runs first, so the compared point follows a change of supply in the same process
         with tempfile.TemporaryDirectory() as folder:
-            result = subprocess.run([sys.executable, "checks/window.py", "--processes", "sf", "--temperatures", "27",
+            result = subprocess.run([sys.executable, "-m", "checks.window", "--processes", "sf", "--temperatures", "27",
                                      "--supplies", "1.6", "1.8", "--samples", "0", "--out", folder],
                                     cwd=ROOT, capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Run sizing.sp at every corner of the configuration and print the results."""
 
 import argparse
@@ -8,6 +7,8 @@ import pathlib
 import re
 import subprocess
 import sys
+
+from pavise import configuration
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -37,6 +38,7 @@ def run_corner(name, folder, netlists):
     (folder / "netlist.spice").write_text("".join(f".include {path}\n" for path in netlists))
     (folder / "corner.spice").write_text(
         f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
+        f"{configuration.spice_options()}\n"
         f".temp {temperature}\n"
         f".param vdd={supply}\n")
     (folder / ".spiceinit").write_text(SPICEINIT)

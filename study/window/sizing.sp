@@ -1,12 +1,12 @@
 pavise camouflaged domino gate, logic and X levels at one corner
-* corner.spice in the working folder holds the .lib line, .temp and .param vdd, and
+* corner.spice in the working folder holds the .lib line, the options, .temp and .param vdd, and
 * netlist.spice the two cells, schematic or extracted (sizing.py writes both)
 
 .include corner.spice
 .include netlist.spice
 
 .param load=5f
-.option seed=1 reltol=1e-5
+.option seed=1
 
 * supplies, one branch per cell
 Vsupply vdd 0 {vdd}

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Run the window bench on the schematic of each comparator candidate of the window study."""
 
 import argparse

@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from pavise import configuration
+
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 KIT_SITE_UM2 = 0.46 * 2.72
@@ -89,7 +91,7 @@ def table(cells, areas, kit, site_um2):
              "|---|---|---|---|---|---|---|"]
     for cell in cells:
         if cell not in COUNTERPARTS:
-            raise AreaError(f"{cell} has no kit counterpart in checks/area.py")
+            raise AreaError(f"{cell} has no kit counterpart in reports/area.py")
         counterpart = COUNTERPARTS[cell]
         sites = areas[cell] / site_um2
         kit_sites = kit[counterpart] / KIT_SITE_UM2
@@ -112,16 +114,16 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        cells = tomllib.loads(arguments.config.read_text())["library"]["cells"]
+        cells = configuration.cells(arguments.config)
         template = tomllib.loads(arguments.template.read_text())
         site_um2 = template["site"]["width"] * template["row"]["tracks"] * template["row"]["track_pitch"]
         missing = [cell for cell in cells if cell not in COUNTERPARTS]
         if missing:
-            raise AreaError(f"no kit counterpart in checks/area.py for {', '.join(missing)}")
+            raise AreaError(f"no kit counterpart in reports/area.py for {', '.join(missing)}")
         areas = signoff_areas(arguments.report, cells)
         kit = kit_areas(arguments.liberty, arguments.lef, sorted({COUNTERPARTS[cell] for cell in cells}))
         print(table(cells, areas, kit, site_um2))
-    except (AreaError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (AreaError, configuration.ConfigurationError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
     return 0

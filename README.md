@@ -13,6 +13,10 @@ On a fresh machine two commands do everything:
 
 `make setup` asks `dpkg` for each Debian package in the table below and runs `apt-get install` for those it does not find. That step needs root. When every package is present it installs nothing and needs no privilege. It also stops when a tool that comes with the machine is not on PATH. The package list is `DEBIAN_PACKAGES` in the Makefile.
 
+Every Python script of the project runs under one interpreter, `$PYTHON_EXE` (default `/opt/eda/bin/python`), the machine's Python 3.11 with KLayout's module. The Makefile runs the checks, reports, characteriser and study scripts as modules from the repository's root (`$PYTHON_EXE -m checks.window`), so that they share `pavise/configuration.py`. That module reads the library's cell list and the simulator options from `signoff/pavise.toml`, the one place where both are written, and every ngspice deck of the project takes its `.option` line from it.
+
+`make test` runs the Python tests in three stages: `unit` before the build, `views` once the GDS is written and `signoff` after the signoff run. `tests/stages.py` discovers every `tests/test_*.py`, and a test class that needs built views names its stage in a `stage` attribute. A test class whose stage is unknown, a test module that does not import, a file of test cases that discovery would miss, or a stage without tests fails `make test`.
+
 `bash .ci/run` installs make when it is missing, runs `make test` with an empty HOME, prints `signoff/pending` and the time of each stage, and fails when `signoff run` fails.
 
 Sign-off is the command `signoff`, installed on the machine (`signoff help`); the project needs it and does not repeat its checks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
@@ -23,7 +27,7 @@ No release is cut unless `make release-check` passes. It runs the personality ch
 
 | cell | function | stick file |
 |---|---|---|
-| pavise_camo_and2_1 | camouflaged domino AND2, pass devices nfet_01v8; circuit in `doc/window.md` | `cells/pavise_camo2_1/pavise_camo2_1.stick` |
+| pavise_camo_and2_1 | camouflaged domino AND2, pass devices nfet_01v8; circuit in the window study | `cells/pavise_camo2_1/pavise_camo2_1.stick` |
 | pavise_camo_or2_1 | camouflaged domino OR2, pass devices nfet_01v8_lvt | the same stick file |
 | pavise_inv_8 | inverter, drive 8 | `cells/pavise_inv_8/pavise_inv_8.stick` |
 | pavise_latch_high_1 | D latch, transparent while GATE is high | `cells/pavise_latch_high_1/pavise_latch_high_1.stick` |
@@ -48,37 +52,42 @@ The routing tracks are those of the kit's hd platform. `tech/pavise_tracks.tcl` 
 
 The pins sit on li1 track crossings in every flip only when the core origin lies a multiple of 0.46 um in x and 0.34 um in y from the die origin. OpenROAD's `initialize_floorplan` snaps the core to the site grid, which meets this. Rows made any other way must meet it too.
 
-The cells are tapless, so pavise_tap_1 is placed with `tapcell -tapcell_master pavise_tap_1`, at a distance of at most 15 um. Above 15 um a diffusion can be further from a tap of its well than the kit allows. At the sky130hd platform's 14 um, `tapcell` leaves 29 to 30 sites between taps in the first and last rows, and at 14.72 um it leaves 31 sites. The inverter, latch and clock gate are at most 17 sites wide, so they fit at either distance. `tests/test_tracks.py` floorplans six rows of 120 sites in OpenROAD, sources the track file, and checks both tap distances and the pins in every flip.
+The cells are tapless, so pavise_tap_1 is placed with `tapcell -tapcell_master pavise_tap_1`, at a distance of at most 15 um. Above 15 um a diffusion can be further from a tap of its well than the kit allows. `tapcell` places the taps of the first and last rows one tap pitch apart, and alternates them in the rows between, so those rows have twice the room. The table gives the free sites between neighbouring taps. `tests/test_tracks.py` measures them on six rows of 120 sites in OpenROAD, and also checks the published tracks and the pins in every flip.
 
-The camouflaged cells are 61 sites (28.06 um) wide and tapless, so they fit between taps at no legal tap distance, and no block can use them yet. They wait for a second n device row or taps of their own (`plan:width` rows of `signoff/pending`).
+| tap distance | first and last rows | rows between |
+|---|---|---|
+| 14 um (the sky130hd platform's) | 29 sites | 59 sites |
+| 14.72 um | 31 sites | 63 sites |
+
+The inverter, latch and clock gate are at most 17 sites wide, so they fit in every row at either distance. The camouflaged cells are 61 sites (28.06 um) wide and tapless. They fit only in the rows between, at 14.72 um, so a block must keep them out of the first and last rows (`plan:width` rows of `signoff/pending`).
 
 ## Other targets
 
 | command | what it does |
 |---|---|
-| `make bench-generator` | draws every cell and prints the time each took |
+| `make speed-generator` | draws every cell into `build/speed-generator/` and prints the time each took |
 | `make router` | prints the router's completion over its own cases in `tests/cases/router/` and lists each case that did not route |
 | `make setup` | installs the missing Debian packages, as above |
 | `make lef` | copies rebuilt LEF into `lef/` and the rebuilt track file into `tech/`, after a layout or template change |
 | `make window` | runs the whole switching window table of the specification, with its mismatch samples, on the extracted netlists (`doc/window.md`), and fails on a point outside the rows' limits or without a value |
-| `make liberty` | characterises the inverter, latch and clock gate at the three Liberty corners into `build/lib/` and their models' specify blocks into `build/verilog/` (`doc/characterisation.md`); `make` runs it before signoff |
-| `make lib` | copies the built Liberty and models into `lib/` and `cells/`, after a change of circuit or layout, and writes `doc/kit_comparison.md` (`checks/kit_compare.py`), each cell's area, delay, energy and leakage at tt beside its kit counterpart |
-| `make bench-characterise` | characterises into `build/bench-characterise/` and prints the process count and time of each corner |
+| `make liberty` | characterises every logic cell of the library at the three Liberty corners into `build/lib/` and their models' specify blocks into `build/verilog/` (`doc/characterisation.md`), after extraction; a logic cell without a recipe in `characterise/cells.py` stops it unless a `pavise:liberty` row of `signoff/pending` names the cell |
+| `make signoff` | brings the views, the extracted netlists, the Liberty and the models in `build/` up to date, then runs `signoff run signoff/pavise.toml` |
+| `make lib` | copies the built Liberty and models into `lib/` and `cells/`, after a change of circuit or layout, and writes `doc/kit_comparison.md` (`reports/kit_compare.py`), each cell's area, delay, energy and leakage at tt beside its kit counterpart |
+| `make speed-characterise` | characterises into `build/speed-characterise/` and prints the process count and time of each corner |
 | `make personality` | XORs the GDS of the two personalities of each camouflaged cell on every layer but lvtn (125/44), and fails on any difference, naming the cell, the layer and a box; `make test` runs it |
 | `make release-check` | runs `make personality`, `make window` and `signoff run signoff/pavise.toml --release` |
 | `make area` | prints each cell's area and width in sites beside its kit counterpart, from the last signoff run and the kit's Liberty (its LEF for the tap and filler) |
-| `make sizing` | reruns the logic and supply current table of the camouflaged pair at five corners (`cells/pavise_camo2_1/sizing.py`) |
-| `python3 cells/pavise_camo2_1/candidates.py NAME` | runs the window bench on the schematic of a comparator candidate of the window study (`doc/window.md`) |
+| `make sizing` | reruns the logic and supply current table of the camouflaged pair at five corners (`study/window/sizing.py`) |
+| `$PYTHON_EXE -m study.window.candidates NAME` | runs the window bench on the schematic of a comparator candidate of the window study (`doc/window.md`) |
 
 ## Packages
 
 | package | source | use |
 |---|---|---|
 | cmake, g++ (gcc 12), make, gawk | Debian | building the generator, the Makefile |
-| python3 | Debian | the view scripts, through the Makefile |
 | libtomlplusplus-dev (toml++) | Debian | reading stick files and the template |
 | catch2 | Debian | the generator's unit tests |
-| Python 3.11 or later with KLayout's module (PYTHON_EXE) | the machine | tests, the cell list of the Makefile |
+| Python 3.11 with KLayout's module (PYTHON_EXE) | the machine | every Python script and test |
 | Magic, Netgen, KLayout, ngspice, OpenROAD | the machine | GDS and LEF, extraction, the views' tests, simulation, the track test |
 | sky130A (sky130_fd_pr) | the machine, in PDK_ROOT | devices, models and rules |
 | signoff | the machine | sign-off |

@@ -1,8 +1,8 @@
 # Characterisation
 
-`python3 -m characterise` (`make liberty`) writes `build/lib/pavise__CORNER.lib` at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 and the models with their specify blocks in `build/verilog/`. `make lib` copies both into `lib/` and `cells/NAME/`, and signoff's rebuilt check holds the committed files to the built ones. Every simulation runs on the netlist that `signoff extract` writes, with the kit's models from `libs.tech/combined` at the corner's process, temperature and supply, at reltol 1e-5 and one thread a process. The wells sit on the rails.
+`make liberty` (`$PYTHON_EXE -m characterise`) writes `build/lib/pavise__CORNER.lib` at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 and the models with their specify blocks in `build/verilog/`. `make lib` copies both into `lib/` and `cells/NAME/`, and signoff's rebuilt check holds the committed files to the built ones. Every simulation runs on the netlist that `signoff extract` writes, with the kit's models from `libs.tech/combined` at the corner's process, temperature and supply, with the option line of `signoff/pavise.toml` (`[spice] options`) and one thread a process. The wells sit on the rails.
 
-The characteriser takes the inverter, the latch and the clock gate. The camouflaged pair is not characterised yet, so it is absent from the Liberty, and its rows stand in `signoff/pending`.
+The characteriser takes the library's cells from `signoff/pavise.toml` and their pins and directions from each cell's CDL, and leaves out the tap and the filler, which have no logic pins. Each logic cell needs a recipe in `characterise/cells.py` (its functions, loads, arcs, leakage states and constraints). A logic cell without one stops the run, unless a `pavise:liberty` row of `signoff/pending` names it, in which case the run prints the cell and that row's reason. The camouflaged pair is left out in this way, so it is absent from the Liberty. The deck instantiates each extracted netlist in the CDL's port order, and a netlist whose ports differ stops the run.
 
 ## Tables
 
@@ -38,7 +38,7 @@ The clock gate is written as `clock_gating_integrated_cell : "latch_posedge"` wi
 
 ## Processes
 
-Each table, each setup, hold or pulse search, the input capacitances of a cell and its leakage states take one ngspice process each, 24 a corner and 72 in all, on one pool of as many workers as the machine has cores. `make bench-characterise` runs the same into `build/bench-characterise/` and prints the process count of each corner, the time after the start at which its last process finished, and the whole wall time. A run of `make lib` on 8 cores with nothing else running took 385 s: tt was done at 173 s, ss at 283 s and ff at 385 s.
+Each table, each setup, hold or pulse search, the input capacitances of a cell and its leakage states take one ngspice process each, 24 a corner and 72 in all, on one pool of as many workers as the machine has cores. `make speed-characterise` runs the same into `build/speed-characterise/` and prints the process count of each corner, the time after the start at which its last process finished, and the whole wall time. A run of `make lib` on 8 cores with nothing else running took 385 s: tt was done at 173 s, ss at 283 s and ff at 385 s.
 
 ## Results
 

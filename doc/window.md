@@ -87,7 +87,7 @@ The signoff run of 2026-12-20 on the extracted netlists of the layout above (`si
 | window_or2_mismatch | -114.5272 mV; mean 83.0 mV, standard deviation 65.8 mV |
 | precharge_current2 | met, 22.6855 nA at ff_n40C_1v95, 125 C, both personalities |
 
-Every one of the 18 CI points holds. The offset runs from -78.0 mV (AND cell, sf, -40 C, 1.60 V) to +63.2 mV (OR cell, fs, 125 C, 1.60 V). signoff's logic check passes both cells at all five corners on the extracted netlists, and so does `python3 cells/pavise_camo2_1/sizing.py --extracted` at reltol 1e-5 (2026-12-20), which stands in for it while signoff's logic decks run at 1e-3. That run also gives the supply current through evaluate, which the comparator draws as long as CLK is high: 65.7 to 154.0 uA a cell, least at ss_100C_1v60 and greatest at ff_n40C_1v95.
+Every one of the 18 CI points holds. The offset runs from -78.0 mV (AND cell, sf, -40 C, 1.60 V) to +63.2 mV (OR cell, fs, 125 C, 1.60 V). signoff's logic check passes both cells at all five corners on the extracted netlists, and so does `study/window/sizing.py --extracted` at reltol 1e-5 (2026-12-20), which stands in for it while signoff's logic decks run at 1e-3. That run also gives the supply current through evaluate, which the comparator draws as long as CLK is high: 65.7 to 154.0 uA a cell, least at ss_100C_1v60 and greatest at ff_n40C_1v95.
 
 The mismatch rows fail. Minimum cascade devices (0.42 by 0.15 um) and a comparator at 0.84 to 1.0 by 0.18 um leave the margins a standard deviation of 66 to 90 mV. Devices up to 1.0 by 0.18 um did not close them on the schematic (see Also tried); larger ones need a longer gate than a contacted column holds (0.18 um) or folded devices.
 
@@ -130,7 +130,7 @@ Its fs failures came from the wiring. In its extracted netlist input A coupled 1
 
 `make window` (`checks/window.py`) runs `benches/window.sp` at every point of the specification on the netlists that `signoff extract` writes, in the project's own ngspice runs at reltol 1e-5. It reads the corners, temperatures, supplies, sample count and limits from `signoff/pavise.limits.toml`. One ngspice process covers the three supplies of one process and temperature, changing the supply with `alterparam` and setting the temperature again after each `reset`, because `reset` puts back the deck's own. Each of the 30 mismatch samples (tt_mm models, seeds 1 to 30, tt_025C_1v80) takes a process of its own, since a process keeps its mismatch draw. The command prints the table, the worst vector and timing of each figure, the spread of the samples and the extracted capacitance of X, R_AND and R_OR, and exits non-zero on a margin under the rows' 1 mV, a delay over the 12 ns stage budget, or a point or sample that gave no value.
 
-`tests/test_window.py` checks the limits just inside and past each bound, a point with no value or an error, garbled and missing ngspice output, the worst sample in both orders, the spread and the capacitance sums against hand calculations, and that the second point of a process equals the same point run alone on behavioural cells whose levels move with temperature and supply. `tests/test_window_signoff.py` runs sf at 27 C with 1.60 V and then 1.80 V in one process and compares the 1.80 V point with signoff's spec figure there, within 2 mV and 0.1 ns. CI runs it after signoff as the stage window-point.
+`tests/test_window.py` checks the limits just inside and past each bound, a point with no value or an error, garbled and missing ngspice output, the worst sample in both orders, the spread and the capacitance sums against hand calculations, and that the second point of a process equals the same point run alone on behavioural cells whose levels move with temperature and supply. `tests/test_window_signoff.py` runs sf at 27 C with 1.60 V and then 1.80 V in one process and compares the 1.80 V point with signoff's spec figure there, within 2 mV and 0.1 ns. CI runs it after signoff as the stage signoff-tests.
 
 The run of `make window` of 2026-12-20 on the extracted netlists of the layout above (45 processes on 7 jobs, 713 s beside a CI run) held at every point. At 1.80 V:
 
@@ -216,11 +216,11 @@ At ff, 125 C and 1.95 V (`signoff sim`, extracted netlists) keeper_output holds 
 
 ## Candidates
 
-Each table below was printed on 2026-12-20 by `python3 cells/pavise_camo2_1/candidates.py NAME`, which runs `benches/window.sp` through `signoff sim --schematic` at sf_025C_1v80 and fs_025C_1v80, with the candidate's netlist in place of the cells' CDL. Every candidate has the header, cascades, replicas, discharge devices, enable, foot, both-high path and precharge of the chosen circuit, with the header and output pfet at 0.15 um unless its section says otherwise.
+Each table below was printed on 2026-12-20 by `study/window/candidates.py NAME`, which runs `benches/window.sp` through `signoff sim --schematic` at sf_025C_1v80 and fs_025C_1v80, with the candidate's netlist in place of the cells' CDL. Every candidate has the header, cascades, replicas, discharge devices, enable, foot, both-high path and precharge of the chosen circuit, with the header and output pfet at 0.15 um unless its section says otherwise.
 
 ### Skewed inverter of the method
 
-The first pair sensed X with two low-Vth nfets against a three-device hvt keeper, a fixed switching point. `python3 cells/pavise_camo2_1/sizing.py --extracted` on its extracted netlists at commit 288bb9d (2026-12-20) printed:
+The first pair sensed X with two low-Vth nfets against a three-device hvt keeper, a fixed switching point. `study/window/sizing.py --extracted` on its extracted netlists at commit 288bb9d (2026-12-20) printed:
 
 | corner | AND 00 10 01 11 | OR 00 10 01 11 | X AND 10 01 11 (V) | X OR 10 01 11 (V) | OR 10 delay (ns) |
 |---|---|---|---|---|---|
@@ -311,9 +311,9 @@ The chosen comparator on the schematic, with the header and output pfet at 0.15 
 | fs_025C_1v80 | 125 | 1.8 | 160.9 | 77.0 | 1.10 | -14.1, 30.7 |
 | fs_025C_1v80 | 125 | 1.95 | 170.7 | 77.0 | 0.87 | 23.8, 38.3 |
 
-Its supply current with every input high during precharge, at ff, 125 C and 1.95 V, is 333.3 nA on the schematic (`python3 cells/pavise_camo2_1/candidates.py symmetric --precharge`), almost all of it the off current of the header and of output_p. At 0.18 um they leave 22.7 nA in the drawn cell after extraction.
+Its supply current with every input high during precharge, at ff, 125 C and 1.95 V, is 333.3 nA on the schematic (`study/window/candidates.py symmetric --precharge`), almost all of it the off current of the header and of output_p. At 0.18 um they leave 22.7 nA in the drawn cell after extraction.
 
-Mismatch of the same schematic, `python3 cells/pavise_camo2_1/candidates.py symmetric --mismatch`:
+Mismatch of the same schematic, `study/window/candidates.py symmetric --mismatch`:
 
 | figure | mean | standard deviation | least | mean less three deviations |
 |---|---|---|---|---|
@@ -370,7 +370,7 @@ chosen_coupled_hold:
 | fs_025C_1v80 | 125 | 1.8 | 171.7 | 55.5 | 1.76 | -8.3, 38.0 |
 | fs_025C_1v80 | 125 | 1.95 | 182.4 | 55.5 | 1.29 | 35.7, 44.4 |
 
-The couplings alone fail 7 of the 9 fs points and the two sf points at -40 C and 1.60 or 1.80 V, with no other parasitic in the netlist. With the hold gate all 18 points hold, the least AND margin 39.8 mV and the least OR margin 48.6 mV. Its precharge current is 22.5 nA (`python3 cells/pavise_camo2_1/candidates.py chosen_coupled_hold --precharge`). The drawn cell has this gate.
+The couplings alone fail 7 of the 9 fs points and the two sf points at -40 C and 1.60 or 1.80 V, with no other parasitic in the netlist. With the hold gate all 18 points hold, the least AND margin 39.8 mV and the least OR margin 48.6 mV. Its precharge current is 22.5 nA (`study/window/candidates.py chosen_coupled_hold --precharge`). The drawn cell has this gate.
 
 ### Also tried
 
