@@ -23,7 +23,7 @@ module pavise_clock_gate_4 (
 
     assign GCLK = CLK & enable;
 
-    // specify block written by python3 -m characterise from the tt tables
+    // specify block written by make liberty from the tt tables
     specify
         (CLK => GCLK) = (0.203, 0.229);
         $setuphold(posedge CLK, posedge GATE, 0.262, -0.106);

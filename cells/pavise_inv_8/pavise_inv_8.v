@@ -15,9 +15,9 @@ module pavise_inv_8 (
 
     assign Y = !A;
 
-    // specify block written by python3 -m characterise from the tt tables
+    // specify block written by make liberty from the tt tables
     specify
-        (A => Y) = (0.071, 0.050);
+        (A => Y) = (0.097, 0.049);
     endspecify
 
 endmodule

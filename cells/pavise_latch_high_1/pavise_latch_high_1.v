@@ -18,7 +18,7 @@ module pavise_latch_high_1 (
         if (GATE)
             Q = D;
 
-    // specify block written by python3 -m characterise from the tt tables
+    // specify block written by make liberty from the tt tables
     specify
         (D => Q) = (0.220, 0.374);
         (posedge GATE => (Q +: D)) = (0.210, 0.318);

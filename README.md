@@ -80,6 +80,25 @@ The inverter, latch and clock gate are at most 17 sites wide, so they fit in eve
 | `make sizing` | reruns the logic and supply current table of the camouflaged pair at five corners (`study/window/sizing.py`) |
 | `$PYTHON_EXE -m study.window.candidates NAME` | runs the window bench on the schematic of a comparator candidate of the window study (`doc/window.md`) |
 
+## Repository
+
+| folder | contents |
+|---|---|
+| `generator/` | pavise, the layout generator, with its ctest tests |
+| `tech/` | the template and the published track file |
+| `cells/NAME/` | stick file, CDL and Verilog model of each cell (one stick for both personalities of the camouflaged pair) |
+| `views/` | Magic and Python scripts that write GDS, LEF, the site LEF and the track file |
+| `characterise/` | the characteriser |
+| `benches/` | SPICE testbenches of the specification's rows, run by signoff and by the project's checks |
+| `checks/` | pass or fail checks of the project's own (`make window`, `make personality`) |
+| `reports/` | reports that judge nothing (`make area`, `make router`, the kit comparison of `make lib`) |
+| `study/window/` | the window study's scripts (`doc/window.md`) |
+| `pavise/` | the configuration reader that every script shares |
+| `lef/`, `lib/` | committed LEF and Liberty |
+| `signoff/` | signoff's configuration, the locked limits and the pending list |
+| `tests/` | the Python tests and their stage runner, inputs written here in `tests/cases/` and deliberate test patches in `tests/faults/` |
+| `doc/` | the cells, characterisation, generator and window study documents, the kit comparison and the design review table |
+
 ## Packages
 
 | package | source | use |

@@ -1,15 +1,28 @@
 # Inverter, latch and clock gate
 
-These are the static row cells of the first release. Each is drawn by pavise from its stick file, with a CDL and a Verilog model beside it in `cells/NAME/`. Every device has a length of 0.15 um. The latch and the clock gate use pfet_01v8_hvt for every pfet, so their p rows carry one hvtp band and no threshold boundary. The inverter uses pfet_01v8.
+These are the static row cells of the first release. Each is drawn by pavise from its stick file, with a CDL and a Verilog model beside it in `cells/NAME/`. Every device has a length of 0.15 um. Every pfet is pfet_01v8_hvt, as in the kit's counterparts, so each p row carries one hvtp band and no threshold boundary.
 
 ## pavise_inv_8
 
-Y is the inverse of A. Eight fingers of nfet_01v8 (0.65 um) and eight of pfet_01v8 (1.0 um) share one diffusion in each row, as the kit's inv_8 does.
+Y is the inverse of A. Eight fingers of nfet_01v8 (0.65 um) and eight of pfet_01v8_hvt (1.0 um) share one diffusion in each row, as the kit's inv_8 does.
 
 | port | direction |
 |---|---|
 | A | input |
 | Y | output |
+
+The high-threshold pull-ups cost rise delay and save leakage. The table compares the two pull-ups at tt_025C_1v80, A to Y at an input slew of 0.15 ns and a load of 0.02 pF. The figures come from `make liberty` on the extracted netlists at commit 62c4ecc (pfet_01v8) and at commit 8b90778 (pfet_01v8_hvt), and the kit's from its tt Liberty, interpolated in its own index. The pull-ups' off current alone, from a deck of one pfet_01v8_hvt at 1.8 V times eight fingers, gives 0.0477 nW with A high, within 0.3% of the characterised figure.
+
+| quantity | pfet_01v8 | pfet_01v8_hvt | sky130_fd_sc_hd__inv_8 |
+|---|---|---|---|
+| cell_rise (ns) | 0.0712 | 0.0973 | 0.0989 |
+| cell_fall (ns) | 0.0496 | 0.0494 | 0.0488 |
+| energy of a rise and a fall (pJ) | 0.0375 | 0.0341 | 0.0322 |
+| leakage with A high (nW) | 4.061 | 0.048 | 0.008 |
+| leakage with A low (nW) | 0.028 | 0.028 | 0.004 |
+| cell_leakage_power (nW) | 2.044 | 0.038 | 0.006 |
+
+The rise is 37% slower and matches the kit's. The fall and the input capacitance are unchanged within 4%. Leakage falls by a factor of 54 at tt and 224 at ss_100C_1v60, which is worth more in a gated-off block than the rise delay, so the hvt pull-ups are kept. The rest of the gap to the kit lies in both input states and has not been traced.
 
 ## pavise_latch_high_1
 
@@ -54,7 +67,7 @@ GCLK is CLK AND enable, where enable is GATE as it was when CLK last rose. The l
 
 Each latch and clock gate holds its latch as one chain of six columns in each row: the clock or gate inverter, the input inverter, the pass gate, the two feedback devices and the storage inverter. The pass gate and the clocked feedback stand in neighbouring columns with their gates crossed between the rows, which needs the stepped gate contacts of `doc/generator.md`. The output stage stands two columns further on, since its devices are wider.
 
-`make area` prints each cell's area from signoff's lvs figure beside its kit counterpart's area in the kit's Liberty (its LEF for the tap and filler). After the signoff run of this issue it printed the table below.
+`make area` prints each cell's area from signoff's lvs figure beside its kit counterpart's area in the kit's Liberty (its LEF for the tap and filler). In the clean-clone CI run at f7c4ced it printed the table below.
 
 | cell | sites | area (um2) | kit cell | kit sites | kit area (um2) | area / kit |
 |---|---|---|---|---|---|---|
@@ -79,7 +92,7 @@ For each latched level and slew the deck first bisects the hold time, to under 1
 | high | from GCLK's 50% crossing plus its 10% to 90% rise time until CLK's 50% fall |
 | low | from 2.5 ns before CLK rises until 2 ns after CLK's 50% fall, after the reopened latch has settled |
 
-The row gate_glitch holds at every corner of the specification. The figures below come from the signoff run of this issue on the extracted netlist. Each is set by the start of the latched-high window, where GCLK is still within about 2% of the supply of its final level. Departures caused by GATE are about 0.1% of the supply or less.
+The row gate_glitch holds at every corner of the specification. The figures below come from the signoff run of the clean-clone CI run at f7c4ced, on the extracted netlist. Each is set by the start of the latched-high window, where GCLK is still within about 2% of the supply of its final level. Departures caused by GATE are about 0.1% of the supply or less.
 
 | corner | -40 C | 125 C |
 |---|---|---|

@@ -42,8 +42,8 @@ Each table, each setup, hold or pulse search, the input capacitances of a cell a
 
 ## Results
 
-`doc/kit_comparison.md` puts each characterised cell beside its kit counterpart at tt. The inverter's pull-ups are pfet_01v8, so its leakage at tt is about 340 times that of the kit's inv_8, whose pull-ups are pfet_01v8_hvt. signoff's arcs check confirms the inverter's leakage states. The latch and the clock gate, with pfet_01v8_hvt pull-ups, leak 4 to 7 times as much as theirs.
+`doc/kit_comparison.md` puts each characterised cell beside its kit counterpart at tt. The inverter's choice of pull-up is measured in `doc/cells.md`. signoff's arcs check confirms the leakage states of every characterised cell.
 
 ## Tests
 
-`tests/test_characterise.py` checks the parsing of ngspice's lines, that a failed deck is named and that a garbled netlist stops its corner with no Liberty and no model written, the wider pulse width of the two written levels in either order, and the inverter's rise plus fall energy at 0.15 ns and 0.02 pF against a second deck that runs one whole cycle, within 5%. signoff's arcs check simulates the delays, transitions, constraints, capacitances, three leakage states and each pin's rise plus fall energy again.
+`tests/test_characterise.py` checks the cell list read from signoff's configuration and the CDL (a row part skipped, a logic cell without a recipe refused unless a pending row names it, outputs against the recipe, a missing or garbled CDL, a netlist whose ports differ from the CDL), the parsing of ngspice's lines, that a failed deck is named and that a garbled netlist stops its corner with no Liberty and no model written, the wider pulse width of the two written levels in either order, and the inverter's rise plus fall energy at 0.15 ns and 0.02 pF against a second deck that runs one whole cycle, within 5%. signoff's arcs check simulates the delays, transitions, constraints, capacitances, three leakage states and each pin's rise plus fall energy again.
