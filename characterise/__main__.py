@@ -8,11 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from characterise import liberty, verilog
-from pavise import configuration
 from characterise.cells import CONSTRAINT_SLEWS, SLEWS, CellError, library_cells
 from characterise.constraints import characterise_constraint, characterise_leakage, characterise_pulse
 from characterise.simulate import SimulationError
 from characterise.tables import characterise_capacitance, characterise_table
+from pavise import configuration
 
 CAPACITANCE_SLEW = 0.15
 
@@ -28,14 +28,13 @@ def lef_area(path):
 # the deck instantiates the extracted cell in the CDL's port order
 def netlist_ports(path, name, ports):
     try:
-        text = Path(path).read_text()
+        found = configuration.subckt_ports(Path(path).read_text(), name, path)
     except OSError:
         raise SimulationError(f"no extracted netlist {path}")
-    found = re.search(r"^\.subckt\s+" + re.escape(name) + r"((?:[ \t]+\S+)*)[ \t]*$", text, flags=re.M | re.I)
-    if not found:
-        raise SimulationError(f"{path}: no .subckt {name}")
-    if found.group(1).split() != list(ports):
-        raise SimulationError(f"{path}: ports {found.group(1).strip()} against the CDL's {' '.join(ports)}")
+    except configuration.ConfigurationError as error:
+        raise SimulationError(str(error))
+    if found != list(ports):
+        raise SimulationError(f"{path}: ports {' '.join(found)} against the CDL's {' '.join(ports)}")
 
 
 def tasks(name, cell, corner, netlist, folder, pdk):

@@ -2,7 +2,6 @@ import re
 from pathlib import Path
 
 MARK = "// specify block written by make liberty from the tt tables"
-EARLIER = r"    // specify block written by [^\n]* from the tt tables\n.*?    endspecify\n\n"
 
 
 def middle(points, slews, loads, key):
@@ -44,7 +43,8 @@ def specify(cell, result, slews, constraint_slews):
 def write_specify(source, target, block):
     """The model with the block before endmodule, in place of an earlier one."""
     text = Path(source).read_text()
-    text = re.sub(EARLIER, "", text, flags=re.S)
+    pattern = re.compile(r"    " + re.escape(MARK) + r"\n.*?    endspecify\n\n", flags=re.S)
+    text = pattern.sub("", text)
     if text.count("\nendmodule") != 1:
         raise ValueError(f"{source}: no single endmodule")
     text = text.replace("\nendmodule", "\n" + "\n".join(block) + "\n\nendmodule", 1)

@@ -1,9 +1,10 @@
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
+
+from pavise import configuration
 
 LVTN = (125, 44)
 
@@ -17,9 +18,9 @@ def pairs(sticks):
     found = []
     for stick in sticks:
         try:
-            names = [entry["name"] for entry in tomllib.loads(stick.read_text())["personality"]]
-        except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-            raise PersonalityError(f"{stick}: cannot read its personalities ({error})")
+            names = configuration.personalities(stick)
+        except configuration.ConfigurationError as error:
+            raise PersonalityError(str(error))
         found.extend((stick, names[0], other) for other in names[1:])
     return found
 

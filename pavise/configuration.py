@@ -54,10 +54,7 @@ def pins(cell, path=CONFIGURATION):
         text = schematic.read_text()
     except OSError as error:
         raise ConfigurationError(f"cannot read the schematic of {cell}: {error}")
-    subckt = re.search(r"^\.subckt\s+(\S+)((?:[ \t]+\S+)*)[ \t]*$", text, flags=re.M | re.I)
-    if not subckt or subckt.group(1) != cell:
-        raise ConfigurationError(f"{schematic}: no .subckt {cell}")
-    ports = subckt.group(2).split()
+    ports = subckt_ports(text, cell, schematic)
     info = re.search(r"^\*\.PININFO((?:[ \t]+\S+)*)[ \t]*$", text, flags=re.M)
     if not info:
         raise ConfigurationError(f"{schematic}: no *.PININFO line")
@@ -72,23 +69,31 @@ def pins(cell, path=CONFIGURATION):
     return ports, directions
 
 
+def subckt_ports(text, cell, where):
+    """Ports of a netlist's .subckt of this cell, in order."""
+    found = re.search(r"^\.subckt\s+" + re.escape(cell) + r"((?:[ \t]+\S+)*)[ \t]*$", text, flags=re.M | re.I)
+    if not found:
+        raise ConfigurationError(f"{where}: no .subckt {cell}")
+    return found.group(1).split()
+
+
 def logic_pins(cell, path=CONFIGURATION):
     ports, _ = pins(cell, path)
     return [port for port in ports if port not in SUPPLY_PINS]
 
 
+def personalities(stick):
+    """Names of a stick's personalities, first first."""
+    try:
+        return [entry["name"] for entry in tomllib.loads(Path(stick).read_text())["personality"]]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise ConfigurationError(f"{stick}: cannot read its personalities ({error})")
+
+
 def camouflaged(folder=ROOT / "cells"):
-    """Personalities of each stick that has more than one, first personality first."""
-    groups = []
-    for stick in sorted(Path(folder).glob("*/*.stick")):
-        try:
-            entries = tomllib.loads(stick.read_text()).get("personality", [])
-            names = [entry["name"] for entry in entries]
-        except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-            raise ConfigurationError(f"{stick}: cannot read its personalities ({error})")
-        if len(names) > 1:
-            groups.append(tuple(names))
-    return groups
+    """Personalities of each stick that has more than one."""
+    groups = [tuple(personalities(stick)) for stick in sorted(Path(folder).glob("*/*.stick"))]
+    return [group for group in groups if len(group) > 1]
 
 
 def pending_reason(key, path=PENDING):

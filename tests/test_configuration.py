@@ -3,6 +3,7 @@ import unittest
 from pathlib import Path
 
 from pavise import configuration
+from tests.test_personality import STICK
 
 CONFIGURATION = """[library]
 cells = ["pavise_inv_8", "pavise_tap_1"]
@@ -15,16 +16,6 @@ options = "reltol=1e-5"
 name = "tt_025C_1v80"
 lib = ["lib/pavise__tt_025C_1v80.lib"]
 """
-
-STICK = """[[personality]]
-name = "{first}"
-camo = "svt"
-
-[[personality]]
-name = "{second}"
-camo = "lvt"
-"""
-
 
 class Configuration(unittest.TestCase):
     def setUp(self):
@@ -92,7 +83,7 @@ class Configuration(unittest.TestCase):
             configuration.pending_reason("pavise:liberty:pavise_inv_8", self.work / "absent")
 
     def test_camouflaged_groups_from_the_sticks(self):
-        for name, text in (("pair", STICK.format(first="case_and", second="case_or")),
+        for name, text in (("pair", STICK),
                            ("single", '[[personality]]\nname = "case_inv"\n')):
             (self.work / name).mkdir()
             (self.work / name / f"{name}.stick").write_text(text)
