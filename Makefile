@@ -30,7 +30,7 @@ LIBERTY = build/lib/.stamp
 .DELETE_ON_ERROR:
 
 define build
-	$(call stage,views,$(MAKE) --no-print-directory views view-tests personality extract)
+	$(call stage,views,$(MAKE) --no-print-directory -j $(JOBS) views && $(MAKE) --no-print-directory view-tests personality extract)
 	$(call stage,characterise,$(MAKE) --no-print-directory liberty)
 	$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 	$(MAKE) --no-print-directory area
@@ -123,7 +123,7 @@ $(LIBERTY): $(EXTRACTED) $(wildcard characterise/*.py pavise/*.py cells/*/*.cdl 
 
 # the rebuilt check compares the committed views with these
 signoff: views $(LIBERTY)
-	signoff run signoff/pavise.toml
+	signoff run signoff/pavise.toml -j $(JOBS)
 
 # tests that read signoff's report
 signoff-tests:
@@ -149,7 +149,7 @@ window: $(EXTRACTED)
 # no release is cut unless this passes
 release-check: personality views $(LIBERTY)
 	$(MAKE) --no-print-directory window
-	signoff run signoff/pavise.toml --release
+	signoff run signoff/pavise.toml -j $(JOBS) --release
 
 # area of each cell beside its kit counterpart, from the last signoff run
 area:

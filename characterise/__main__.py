@@ -84,7 +84,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/lib"))
     parser.add_argument("--verilog", type=Path, default=Path("build/verilog"))
     parser.add_argument("--work", type=Path, default=Path("build/characterise"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=configuration.cores())
     parser.add_argument("--corners", nargs="*", help="only these corners")
     parser.add_argument("--cells", nargs="*", help="only these cells")
     arguments = parser.parse_args(argv)

@@ -3,10 +3,10 @@ from pathlib import Path
 from characterise.simulate import RAMP, SimulationError, header, records, run
 from characterise.tables import instance
 
-# bisection range and step count, in ns; 14 halvings of 5 ns leave 0.3 ps
+# bisection range and step count, in ns; 12 halvings of 5 ns leave 1.2 ps
 LOW_NS = -2.0
 HIGH_NS = 3.0
-STEPS = 14
+STEPS = 12
 # a setup that pushes the output's delay out by more than this share fails, as in the kit
 DEGRADE = 0.10
 EDGE_NS = 0.02
@@ -272,8 +272,9 @@ def leakage_deck(cell, corner, netlist, pdk):
             source = level_source(pin, events[pin], vdd)
             values = source[source.index("pwl(") + 4:-1]
             lines.append(f"alter @v{pin.lower()}[pwl] = [ {values} ]")
-        # a node between two off devices settles through leakage alone, over a millisecond
-        lines += ["tran 10e-9 2e-3",
+        # a node between two off devices settles through leakage alone, over a millisecond; steps of up
+        # to 10 us carry it there
+        lines += ["tran 10e-9 2e-3 0 10e-6",
                   "meas tran current avg i(vpwr) from=1e-3 to=1.9e-3",
                   f"let power = -current*{vdd}*1e9",
                   f'echo "leakage {index} $&power"',

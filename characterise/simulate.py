@@ -2,7 +2,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from pavise import configuration
+from pavise import configuration, kit
 
 # kit thresholds: delays at 50%, slews from 20% to 80% of the supply
 SLEW_LOW = 0.2
@@ -15,9 +15,13 @@ class SimulationError(Exception):
 
 
 def header(corner, pdk, title):
+    try:
+        models = kit.models(corner["process"], pdk)
+    except kit.KitError as error:
+        raise SimulationError(str(error))
     return "\n".join([
         title,
-        f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner['process']}",
+        models,
         configuration.spice_options(),
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",

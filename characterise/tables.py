@@ -4,7 +4,7 @@ from characterise.simulate import RAMP, SLEW_HIGH, SLEW_LOW, SimulationError, he
 
 # fixed edges of the inputs that set up a state, and settling after the arc's own edge
 SETUP_EDGE_NS = 0.02
-SETTLE_NS = 40
+SETTLE_NS = 10
 
 FIELDS = ("slew", "load", "delay", "transition", "energy", "charge")
 

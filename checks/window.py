@@ -9,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from pavise import configuration
+from pavise import configuration, kit
 
 FIGURES = ("and2_margin_mv", "or2_margin_mv", "camo2_delay_ns", "and2_offset_mv", "or2_offset_mv")
 NODES = ("X", "R_AND", "R_OR")
@@ -66,7 +66,7 @@ def deck(title, section, seed, points, parameters, netlists, cells, circuit, con
     first_temperature, first_supply = points[0]
     lines = [
         title,
-        f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {section}",
+        kit.models(section, pdk),
         options,
     ]
     if seed is not None:
@@ -199,7 +199,7 @@ def main(argv=None):
     parser.add_argument("--bench", type=Path, default=Path("benches/window.sp"))
     parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
     parser.add_argument("--out", type=Path, default=Path("build/window"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=configuration.cores())
     parser.add_argument("--processes", nargs="*", help="only these processes")
     parser.add_argument("--temperatures", type=float, nargs="*", help="only these temperatures")
     parser.add_argument("--supplies", type=float, nargs="*", help="only these supplies")
@@ -238,6 +238,13 @@ def main(argv=None):
     for seed in range(1, samples + 1):
         points = [(sample_corner["temp"], sample_corner["vdd"])]
         groups.append((f"sample_{seed}", f"{sample_corner['process']}_mm", seed, points, spec["sample_parameters"]))
+
+    try:
+        for section in sorted({group[1] for group in groups}):
+            kit.models(section, pdk)
+    except kit.KitError as error:
+        print(f"window: {error}", file=sys.stderr)
+        return 1
 
     # the three-point groups go first, so that the samples fill the cores at the end
     def work(group):

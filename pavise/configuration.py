@@ -1,4 +1,5 @@
 import fnmatch
+import os
 import re
 import tomllib
 from pathlib import Path
@@ -11,6 +12,11 @@ SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
 
 class ConfigurationError(Exception):
     pass
+
+
+def cores():
+    """The cores this process may run on, as nproc counts them; os.cpu_count() ignores taskset."""
+    return len(os.sched_getaffinity(0))
 
 
 def load(path=CONFIGURATION):

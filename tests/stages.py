@@ -1,8 +1,14 @@
 import argparse
+import io
+import multiprocessing
 import re
 import sys
+import time
 import unittest
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+
+from pavise import configuration
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -48,11 +54,28 @@ def select(stage, folder, top):
     return chosen, problems
 
 
+def module_of(test):
+    return test.id().rsplit(".", 2)[0]
+
+
+# the groups live here before the pool forks, so that each worker finds them by index
+GROUPS = []
+
+
+def run_group(index):
+    stream = io.StringIO()
+    start = time.monotonic()
+    result = unittest.TextTestRunner(stream=stream, verbosity=1).run(unittest.TestSuite(GROUPS[index]))
+    return result.testsRun, result.wasSuccessful(), stream.getvalue(), time.monotonic() - start
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tests.stages", description="the Python tests of one build stage")
     parser.add_argument("stage")
     parser.add_argument("--folder", type=Path, default=ROOT / "tests")
     parser.add_argument("--top", type=Path, default=ROOT)
+    parser.add_argument("--jobs", type=int, default=configuration.cores(),
+                        help="test modules run at once, each in a process of its own")
     arguments = parser.parse_args(argv)
     try:
         chosen, problems = select(arguments.stage, arguments.folder, arguments.top)
@@ -61,10 +84,27 @@ def main(argv=None):
         return 1
     for problem in problems:
         print(f"stages: {problem}", file=sys.stderr)
-    result = unittest.TextTestRunner(verbosity=1).run(unittest.TestSuite(chosen))
-    print(f"stages: {arguments.stage}: {result.testsRun} tests from "
-          f"{len({test.id().rsplit('.', 2)[0] for test in chosen})} files")
-    return 0 if result.wasSuccessful() and not problems else 1
+
+    modules = {}
+    for test in chosen:
+        modules.setdefault(module_of(test), []).append(test)
+    GROUPS[:] = list(modules.values())
+    if arguments.jobs > 1 and len(GROUPS) > 1:
+        with ProcessPoolExecutor(arguments.jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+            results = list(pool.map(run_group, range(len(GROUPS))))
+    else:
+        results = [run_group(index) for index in range(len(GROUPS))]
+
+    count = 0
+    passed = True
+    for name, (run, success, output, seconds) in zip(modules, results):
+        count += run
+        passed = passed and success
+        print(f"stages: {name}: {run} tests, {'ok' if success else 'FAILED'}, {seconds:.1f} s")
+        if not success:
+            print(output)
+    print(f"stages: {arguments.stage}: {count} tests from {len(modules)} files on {arguments.jobs} jobs")
+    return 0 if passed and not problems else 1
 
 
 if __name__ == "__main__":

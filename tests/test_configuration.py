@@ -1,3 +1,5 @@
+import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -91,6 +93,16 @@ class Configuration(unittest.TestCase):
         (self.work / "single" / "single.stick").write_text("[[personality]\n")
         with self.assertRaisesRegex(configuration.ConfigurationError, "single.stick: cannot read"):
             configuration.camouflaged(self.work)
+
+
+class Cores(unittest.TestCase):
+    def test_cores_follow_taskset_as_nproc_does(self):
+        command = [sys.executable, "-c", "from pavise import configuration; print(configuration.cores())"]
+        pinned = subprocess.run(["taskset", "-c", "0", *command], cwd=configuration.ROOT, capture_output=True,
+                                text=True)
+        self.assertEqual(pinned.stdout.strip(), "1", pinned.stderr)
+        nproc = subprocess.run(["nproc"], capture_output=True, text=True, check=True)
+        self.assertEqual(configuration.cores(), int(nproc.stdout))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 import unittest
-from concurrent.futures import ThreadPoolExecutor
 
 from tests.test_benches import run
 
@@ -77,8 +76,8 @@ class KeeperBench(unittest.TestCase):
             "never_precharged": pair(or_cell=cell("pavise_camo_or2_1", precharge=0.5)),
             "unreadable": pair(or_cell=cell("pavise_camo_or2_1", ports="A B CLK VGND VPWR Y")),
         }
-        with ThreadPoolExecutor(max_workers=3) as pool:
-            cls.runs = dict(zip(cases, pool.map(keeper, cases.values())))
+        # one run at a time: the test stages already run a module on each core
+        cls.runs = {name: keeper(deck) for name, deck in cases.items()}
 
     def test_good_pair_holds_its_levels(self):
         values, _ = self.runs["good"]

@@ -51,9 +51,9 @@ class Select(unittest.TestCase):
         return sorted(next(part for part in test.id().split(".") if part.startswith("test_")) for test in found), \
             problems
 
-    def run_stage(self, stage):
+    def run_stage(self, stage, jobs=1):
         with contextlib.redirect_stderr(io.StringIO()) as errors, contextlib.redirect_stdout(io.StringIO()):
-            code = stages.main([stage, "--folder", str(self.package), "--top", str(self.top)])
+            code = stages.main([stage, "--folder", str(self.package), "--top", str(self.top), "--jobs", str(jobs)])
         return code, errors.getvalue()
 
     def test_each_stage_takes_its_own_tests(self):
@@ -110,6 +110,22 @@ class Select(unittest.TestCase):
     def test_failing_test_fails_its_stage(self):
         self.write("test_plain.py", PLAIN.replace("pass", "self.fail('planted')"))
         self.assertEqual(self.run_stage("unit")[0], 1)
+
+    def test_modules_in_parallel_keep_each_verdict(self):
+        for failing in ("test_first.py", "test_second.py", None):
+            with self.subTest(failing=failing):
+                self.package = self.top / f"stage_case_{next(COUNTER)}"
+                self.package.mkdir()
+                (self.package / "__init__.py").write_text("")
+                self.write("test_first.py", PLAIN)
+                self.write("test_second.py", PLAIN.replace("Plain", "Second"))
+                if failing:
+                    self.write(failing, PLAIN.replace("pass", "self.fail('planted')"))
+                with contextlib.redirect_stderr(io.StringIO()), contextlib.redirect_stdout(io.StringIO()) as output:
+                    code = stages.main(["unit", "--folder", str(self.package), "--top", str(self.top), "--jobs", "2"])
+                self.assertEqual(code, 1 if failing else 0)
+                self.assertEqual("planted" in output.getvalue(), bool(failing))
+                self.assertIn("2 tests from 2 files on 2 jobs", output.getvalue())
 
 
 class Makefile(unittest.TestCase):

@@ -166,8 +166,6 @@ class Points(unittest.TestCase):
         text = window.deck("behavioural window", "tt", None, points, {"evaluate_ns": 500, "sense_ns": 10}, cells,
                            window.bench_cells(circuit, PAIR), circuit, control, "/opt/pdk",
                            configuration.spice_options())
-        # behavioural cells need no models
-        text = "\n".join(line for line in text.splitlines() if not line.startswith(".lib "))
         name = "_".join(str(value) for pair in points for value in pair)
         return window.run_group(Path(folder) / name, text, len(points))
 

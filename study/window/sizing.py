@@ -8,7 +8,7 @@ import re
 import subprocess
 import sys
 
-from pavise import configuration
+from pavise import configuration, kit
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -37,7 +37,7 @@ def run_corner(name, folder, netlists):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "netlist.spice").write_text("".join(f".include {path}\n" for path in netlists))
     (folder / "corner.spice").write_text(
-        f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
+        f"{kit.models(process, pdk)}\n"
         f"{configuration.spice_options()}\n"
         f".temp {temperature}\n"
         f".param vdd={supply}\n")
@@ -122,7 +122,7 @@ def main():
     if missing:
         parser.error("missing " + ", ".join(missing))
 
-    with concurrent.futures.ThreadPoolExecutor(len(arguments.corners)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(min(len(arguments.corners), configuration.cores())) as pool:
         futures = {name: pool.submit(run_corner, name, arguments.out / name, netlists)
                    for name in arguments.corners}
         results = {name: future.result() for name, future in futures.items()}

@@ -1,6 +1,6 @@
 # Characterisation
 
-`make liberty` (`$PYTHON_EXE -m characterise`) writes `build/lib/pavise__CORNER.lib` at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 and the models with their specify blocks in `build/verilog/`. `make lib` copies both into `lib/` and `cells/NAME/`, and signoff's rebuilt check holds the committed files to the built ones. Every simulation runs on the netlist that `signoff extract` writes, with the kit's models from `libs.tech/combined` at the corner's process, temperature and supply, with the option line of `signoff/pavise.toml` (`[spice] options`) and one thread a process. The wells sit on the rails.
+`make liberty` (`$PYTHON_EXE -m characterise`) writes `build/lib/pavise__CORNER.lib` at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 and the models with their specify blocks in `build/verilog/`. `make lib` copies both into `lib/` and `cells/NAME/`, and signoff's rebuilt check holds the committed files to the built ones. Every simulation runs on the netlist that `signoff extract` writes, with the kit's models from `libs.tech/combined` at the corner's process, temperature and supply (`pavise/kit.py` writes the lines of the corner's section of `sky130.lib.spice` into each deck, since a `.lib` line makes ngspice read the files of every section, about 10 s a process), with the option line of `signoff/pavise.toml` (`[spice] options`) and one thread a process. The wells sit on the rails.
 
 The characteriser takes the library's cells from `signoff/pavise.toml` and their pins and directions from each cell's CDL, and leaves out the tap and the filler, which have no logic pins. Each logic cell needs a recipe in `characterise/cells.py` (its functions, loads, arcs, leakage states and constraints). A logic cell without one stops the run, unless a `pavise:liberty` row of `signoff/pending` names it, in which case the run prints the cell and that row's reason. The camouflaged pair is left out in this way, so it is absent from the Liberty. The deck instantiates each extracted netlist in the CDL's port order, and a netlist whose ports differ stops the run.
 
@@ -10,9 +10,9 @@ The characteriser takes the library's cells from `signoff/pavise.toml` and their
 |---|---|
 | delay | from the input's 50% crossing to the output's, at 5 input slews by 5 loads |
 | transition | from 20% to 80% of the supply, or back, on the same runs |
-| energy | charge from VPWR over the switching window times the supply, less the leakage over the window and, for a rising output, the load's C V^2, in pJ |
+| energy | charge from VPWR over the switching window, which ends 10 ns after the input's ramp, times the supply, less the leakage over the window and, for a rising output, the load's C V^2, in pJ |
 | input capacitance | charge into the pin over its rise and over its fall at 0.15 ns, over the supply, with the other inputs at a state that lets the output follow |
-| setup, hold | searched to 0.3 ps for each clock slew by each data slew of 0.01, 0.15 and 1.5 ns, for a rising and a falling data pin |
+| setup, hold | searched to 1.2 ps for each clock slew by each data slew of 0.01, 0.15 and 1.5 ns, for a rising and a falling data pin |
 | pulse width | narrowest high pulse of the clock pin that still writes the latch (the wider over both written levels) or still lifts GCLK to 90% of the supply |
 | leakage | mean supply current from 1 ms to 1.9 ms after each state is set, times the supply |
 
@@ -24,7 +24,7 @@ Input slews are 0.01, 0.05, 0.15, 0.5 and 1.5 ns, measured from 20% to 80% as in
 | pavise_latch_high_1 | 0.0005, 0.002, 0.006, 0.02, 0.08 |
 | pavise_clock_gate_4 | 0.0005, 0.004, 0.015, 0.06, 0.2 |
 
-A setup passes when the new level reaches the output no more than 10% later than with the data 3 ns ahead, as in the kit. A hold passes when the output stays within a tenth of the supply of its old level, and for the clock gate when GCLK also keeps its latched level. The leakage runs last 2 ms because the node between two series devices that are both off settles through leakage alone. A scratch run of 30 ns, not kept, gave about 1.3 nW for a stored state of the latch where the 2 ms run gives 32 pW.
+A setup passes when the new level reaches the output no more than 10% later than with the data 3 ns ahead, as in the kit. A hold passes when the output stays within a tenth of the supply of its old level, and for the clock gate when GCLK also keeps its latched level. The leakage runs last 2 ms because the node between two series devices that are both off settles through leakage alone, with time steps of up to 10 us once the state is set. A scratch run of 30 ns, not kept, gave about 1.3 nW for a stored state of the latch where the 2 ms run gives 32 pW.
 
 ## Arcs
 

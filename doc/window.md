@@ -37,7 +37,7 @@ The layout is 61 sites (28.06 um) wide and 143.11 um2 in signoff's lvs figure. T
 
 ## Benches
 
-`benches/window.sp` puts both cells in one deck, with 5 fF on each Y. CLK rises at 10 ns. In timing 0 the inputs rise at 2 ns, in timing 1 the last input rises at 46 ns (36 ns after CLK). For each timing and each vector (00, 10, 01, 11) an unforced run records X of each cell and measures the stage delay. Then X of each cell is forced through 1 ohm to the recording plus a shift, and the shifts of both cells are bisected to 1 mV in the same runs, between -300 mV and 700 mV.
+`benches/window.sp` puts both cells in one deck, with 5 fF on each Y. CLK rises at 10 ns. In timing 0 the inputs rise at 2 ns, in timing 1 the last input rises at 46 ns (36 ns after CLK). For each timing and each vector (00, 10, 01, 11; timing 1 has no 00, which would repeat timing 0) an unforced run records X of each cell and measures the stage delay. Then X of each cell is forced through 1 ohm to the recording plus a shift, and the shifts of both cells are searched to 1 mV in the same runs. The first search bisects between -300 mV and 700 mV. A later search starts at the least margin found so far and stops if the cell passes there, since it cannot lower the figure; if the cell fails, the next run is 15 mV lower and the search bisects from there. Vector 01 goes first, since it gave the least AND margin at 28 of the 48 points of the signoff run at 721da40 (2026-12-21). A run in which only the OR cell is still searched ends 10 ns after the later of CLK and the last input. Time steps are at most 5 ns.
 
 | figure | definition in the bench |
 |---|---|
