@@ -15,7 +15,7 @@ On a fresh machine two commands do everything:
 
 Every Python script of the project runs under one interpreter, `$PYTHON_EXE` (default `/opt/eda/bin/python`), the machine's Python 3.11 with KLayout's module. The Makefile runs the checks, reports, characteriser and study scripts as modules from the repository's root (`$PYTHON_EXE -m checks.window`), so that they share `pavise/configuration.py`. That module reads the library's cell list and the simulator options from `signoff/pavise.toml`, the one place where both are written, and every ngspice deck of the project takes its `.option` line from it.
 
-`make test` runs the Python tests in three stages: `unit` before the build, `views` once the GDS is written and `signoff` after the signoff run. `tests/stages.py` discovers every `tests/test_*.py`, and a test class that needs built views names its stage in a `stage` attribute. A test class whose stage is unknown, a test module that does not import, a file of test cases that discovery would miss, or a stage without tests fails `make test`.
+`make test` runs the Python tests in three stages: `unit` before the build, `views` once the GDS is written and `signoff` after the signoff run. `tests/stages.py` discovers every `tests/test_*.py`, and a test class that needs built views names its stage in a `stage` attribute. A stage runs its test modules in processes of their own, as many at once as `nproc` counts cores. A test class whose stage is unknown, a test module that does not import, a file of test cases that discovery would miss, or a stage without tests fails `make test`.
 
 `bash .ci/run` installs make when it is missing, runs `make test` with an empty HOME, prints `signoff/pending` and the time of each stage, and fails when `signoff run` fails.
 
