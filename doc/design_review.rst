@@ -75,7 +75,7 @@ The severities are these.
      - One ngspice process for each table point loads the kit's models about 1,100 times a corner, which takes about 90 minutes for two corners on 2 cores.
      - blocks sign-off
      - One ngspice process covers a whole table or bisection, and CI prints each stage's time.
-     - ``make liberty`` runs each delay table, each setup, hold and pulse-width search and each cell's leakage states in one ngspice process, 72 processes for the three static cells at three corners on one pool of workers (``doc/characterisation.md``). ``.ci/run`` prints the time of each stage, characterisation included.
+     - ``make liberty`` runs each delay table, each setup, hold and pulse-width search and each cell's leakage states in one ngspice process, 72 processes for the three static cells at three corners on one pool of workers (``doc/characterisation.md``). Each deck holds the lines of its corner's section of the kit's model library, since a ``.lib`` line made ngspice read the files of every section, about 10 s a process. ``.ci/run`` prints the time of each stage, characterisation included; the README's section "CI time" gives them on 2 and 8 cores.
    * - R10
      - Sixteen row cells give 528 junctions, above the 500 that signoff lays outside a release, so some pairs are never checked in CI.
      - hides a fault

@@ -23,6 +23,40 @@ Sign-off is the command `signoff`, installed on the machine (`signoff help`); th
 
 No release is cut unless `make release-check` passes. It runs the personality check, the whole switching window table on the extracted netlists, and signoff's release bars, under which nothing may be open.
 
+## CI time
+
+`bash .ci/run` prints the wall time of each stage. The specification holds CI to 60 minutes, also on a machine of two cores; the project keeps it within 45 minutes there, so that the keyed match block and the camouflaged pair's Liberty fit in the rest. Every stage runs as many jobs as `nproc` counts cores, which under `taskset` are the cores it leaves: `make -j` for the views, `ctest -j`, the test modules, the characteriser's ngspice processes and `signoff run -j`.
+
+Stage times of `bash .ci/run` on clean clones, 2026-12-21, in seconds; two cores means `taskset -c 0,1`:
+
+| stage | 721da40, 2 cores | 107457b, 2 cores | 721da40, 8 cores | 107457b, 8 cores |
+|---|---|---|---|---|
+| unit | 185.2 | 74.6 | 99.9 | 41.1 |
+| views | 26.9 | 14.6 | 15.4 | 8.0 |
+| characterise | 1829.4 | 369.8 | 346.4 | 138.8 |
+| signoff | 2884.3 | 1139.6 | 1401.2 | 598.4 |
+| signoff-tests | 159.8 | 47.5 | 145.6 | 38.1 |
+| total | 5089 | 1649 | 2012 | 828 |
+
+The two-core run at 721da40 shared the machine with other work on its other six cores, and ran eight characteriser processes and signoff's default number of jobs on its two. The other runs had the machine to themselves. In the two-core run at 107457b the signoff checks that took longest were spec (653 s), faults (484 s), logic (255 s) and arcs (231 s), against 1706, 1175, 622 and 754 s at 721da40.
+
+The time went down for these reasons:
+
+- Each ngspice deck of the project holds the lines of its corner's section of the kit's model library (`pavise/kit.py`), since a `.lib` line makes ngspice read the files of every section, about 10 s a process.
+- The characteriser's leakage runs take time steps of up to 10 us, its tables settle for 10 ns after the input's ramp, and its setup, hold and pulse searches stop at 1.2 ps (`doc/characterisation.md`).
+- The window bench's searches after the first start at the least margin so far (`doc/window.md`).
+- The test modules of a stage run at once, and no stage runs more jobs than there are cores.
+
+Still to come, with their expected cost on two cores:
+
+| addition | expected (s) | basis |
+|---|---|---|
+| the pair's Liberty in characterise | about 1,000 | per cell and corner, four tables, four constraint searches, the capacitances and the leakage states; the clock gate's decks of the same kinds took 9.8 core-s a table and 26.6 a search in the run at 107457b, and a transient of the pair takes 2.3 times the clock gate's (one 20 ns run at tt, not kept) |
+| the pair in signoff's arcs check | about 350 | the check's 231 s for three cells, scaled by the same factor for two more |
+| the keyed match block | 300 to 600 | the machine description `chip` ("Known to work"): a small block through OpenROAD-flow-scripts in 1 to 3 minutes on 8 cores and two to three times as long on 2, plus its simulations and timing |
+
+With both, CI on two cores would come to about 3,300 to 3,600 s, so the pair's constraint searches need fewer runs than the static cells' do.
+
 ## Cells
 
 | cell | function | stick file |
@@ -71,7 +105,7 @@ The inverter, latch and clock gate are at most 17 sites wide, so they fit in eve
 | `make lef` | copies rebuilt LEF into `lef/` and the rebuilt track file into `tech/`, after a layout or template change |
 | `make window` | runs the whole switching window table of the specification, with its mismatch samples, on the extracted netlists (`doc/window.md`), and fails on a point outside the rows' limits or without a value |
 | `make liberty` | characterises every logic cell of the library at the three Liberty corners into `build/lib/` and their models' specify blocks into `build/verilog/` (`doc/characterisation.md`), after extraction; a logic cell without a recipe in `characterise/cells.py` stops it unless a `pavise:liberty` row of `signoff/pending` names the cell |
-| `make signoff` | brings the views, the extracted netlists, the Liberty and the models in `build/` up to date, then runs `signoff run signoff/pavise.toml` |
+| `make signoff` | brings the views, the extracted netlists, the Liberty and the models in `build/` up to date, then runs `signoff run signoff/pavise.toml` on as many cores as `nproc` counts |
 | `make lib` | copies the built Liberty and models into `lib/` and `cells/`, after a change of circuit or layout, and writes `doc/kit_comparison.md` (`reports/kit_compare.py`), each cell's area, delay, energy and leakage at tt beside its kit counterpart |
 | `make speed-characterise` | characterises into `build/speed-characterise/` and prints the process count and time of each corner |
 | `make personality` | XORs the GDS of the two personalities of each camouflaged cell on every layer but lvtn (125/44), and fails on any difference, naming the cell, the layer and a box; `make test` runs it |
@@ -93,7 +127,7 @@ The inverter, latch and clock gate are at most 17 sites wide, so they fit in eve
 | `checks/` | pass or fail checks of the project's own (`make window`, `make personality`) |
 | `reports/` | reports that judge nothing (`make area`, `make router`, the kit comparison of `make lib`) |
 | `study/window/` | the window study's scripts (`doc/window.md`) |
-| `pavise/` | the configuration reader that every script shares |
+| `pavise/` | the configuration reader and the kit's model lines, which every script shares |
 | `lef/`, `lib/` | committed LEF and Liberty |
 | `signoff/` | signoff's configuration, the locked limits and the pending list |
 | `tests/` | the Python tests and their stage runner, inputs written here in `tests/cases/` and deliberate test patches in `tests/faults/` |

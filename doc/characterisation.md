@@ -38,7 +38,7 @@ The clock gate is written as `clock_gating_integrated_cell : "latch_posedge"` wi
 
 ## Processes
 
-Each table, each setup, hold or pulse search, the input capacitances of a cell and its leakage states take one ngspice process each, 24 a corner and 72 in all, on one pool of as many workers as the machine has cores. `make speed-characterise` runs the same into `build/speed-characterise/` and prints the process count of each corner, the time after the start at which its last process finished, and the whole wall time. A run of `make lib` on 8 cores with nothing else running took 385 s: tt was done at 173 s, ss at 283 s and ff at 385 s.
+Each table, each setup, hold or pulse search, the input capacitances of a cell and its leakage states take one ngspice process each, 24 a corner and 72 in all, on one pool of as many workers as `nproc` counts cores. `make speed-characterise` runs the same into `build/speed-characterise/` and prints the process count of each corner, the time after the start at which its last process finished, and the whole wall time. In the two-core CI run at 107457b (README, "CI time") the characteriser took 369 s: tt was done at 131 s, ss at 243 s and ff at 369 s.
 
 ## Results
 
@@ -46,4 +46,4 @@ Each table, each setup, hold or pulse search, the input capacitances of a cell a
 
 ## Tests
 
-`tests/test_characterise.py` checks the cell list read from signoff's configuration and the CDL (a row part skipped, a logic cell without a recipe refused unless a pending row names it, outputs against the recipe, a missing or garbled CDL, a netlist whose ports differ from the CDL), the parsing of ngspice's lines, that a failed deck is named and that a garbled netlist stops its corner with no Liberty and no model written, the wider pulse width of the two written levels in either order, and the inverter's rise plus fall energy at 0.15 ns and 0.02 pF against a second deck that runs one whole cycle, within 5%. signoff's arcs check simulates the delays, transitions, constraints, capacitances, three leakage states and each pin's rise plus fall energy again.
+`tests/test_characterise.py` checks the cell list read from signoff's configuration and the CDL (a row part skipped, a logic cell without a recipe refused unless a pending row names it, outputs against the recipe, a missing or garbled CDL, a netlist whose ports differ from the CDL), the parsing of ngspice's lines, that a failed deck is named and that a garbled netlist stops its corner with no Liberty and no model written, the wider pulse width of the two written levels in either order, and the inverter's rise plus fall energy at 0.15 ns and 0.02 pF against a second deck that runs one whole cycle, within 5%. `tests/test_kit.py` checks that the lines of a section of the kit's model library give the same nfet current at ss as its `.lib` line, and that an unknown section, a missing library, a nested `.lib`, a missing include and a section without a model file fail. signoff's arcs check simulates the delays, transitions, constraints, capacitances, three leakage states and each pin's rise plus fall energy again.
