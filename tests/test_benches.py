@@ -76,6 +76,10 @@ class WindowBench(unittest.TestCase):
     def test_least_margin_from_input_b(self):
         self.check((0.5, 0.55), (0.8, 0.75), worst_and=2, worst_or=2)
 
+    # vector 01 runs first; 10 then lies inside the 15 mV that a later search tries first
+    def test_least_margin_just_under_the_first_search(self):
+        self.check((0.51, 0.5), (0.79, 0.8), worst_and=1, worst_or=1)
+
     def test_one_mv_inside_each_limit(self):
         values, _ = window(behaviour("pavise_camo_and2_1", 0.5, 0.5, 0.502),
                            behaviour("pavise_camo_or2_1", 0.8, 0.8, 0.798))
