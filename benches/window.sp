@@ -69,7 +69,7 @@ wrdata x_and.txt 0
 wrdata x_or.txt 0
 
 * values kept across runs live in the const plot, so every update names it
-* vector 2 leads, as it most often gives the least margins; timing 1 has no vector 0,
+* vector 2 leads, as it most often gives the least AND margin; timing 1 has no vector 0,
 * which would repeat timing 0
 foreach timing 0 1
   foreach vector 2 1 0 3

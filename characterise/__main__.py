@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import sys
 import time
@@ -12,7 +11,7 @@ from characterise.cells import CONSTRAINT_SLEWS, SLEWS, CellError, library_cells
 from characterise.constraints import characterise_constraint, characterise_leakage, characterise_pulse
 from characterise.simulate import SimulationError
 from characterise.tables import characterise_capacitance, characterise_table
-from pavise import configuration
+from pavise import configuration, kit
 
 CAPACITANCE_SLEW = 0.15
 
@@ -88,7 +87,7 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="*", help="only these corners")
     parser.add_argument("--cells", nargs="*", help="only these cells")
     arguments = parser.parse_args(argv)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = kit.root()
     command = "make liberty"
 
     try:

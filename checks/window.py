@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import statistics
 import subprocess
@@ -61,12 +60,12 @@ def bench_cells(circuit, library):
     return found
 
 
-def deck(title, section, seed, points, parameters, netlists, cells, circuit, control, pdk, options):
+def deck(title, models, seed, points, parameters, netlists, cells, circuit, control, options):
     """One ngspice deck that runs the bench at each (temperature, supply) point in turn."""
     first_temperature, first_supply = points[0]
     lines = [
         title,
-        kit.models(section, pdk),
+        models,
         options,
     ]
     if seed is not None:
@@ -217,7 +216,6 @@ def main(argv=None):
             tomllib.TOMLDecodeError) as error:
         print(f"window: {error}", file=sys.stderr)
         return 1
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     title = "camouflaged pair: switching window table"
 
     processes = arguments.processes or spec["processes"]
@@ -240,8 +238,7 @@ def main(argv=None):
         groups.append((f"sample_{seed}", f"{sample_corner['process']}_mm", seed, points, spec["sample_parameters"]))
 
     try:
-        for section in sorted({group[1] for group in groups}):
-            kit.models(section, pdk)
+        models = {section: kit.models(section) for section in {group[1] for group in groups}}
     except kit.KitError as error:
         print(f"window: {error}", file=sys.stderr)
         return 1
@@ -249,7 +246,7 @@ def main(argv=None):
     # the three-point groups go first, so that the samples fill the cores at the end
     def work(group):
         name, section, seed, points, parameters = group
-        text = deck(title, section, seed, points, parameters, arguments.netlists, cells, circuit, control, pdk,
+        text = deck(title, models[section], seed, points, parameters, arguments.netlists, cells, circuit, control,
                     options)
         return run_group(arguments.out / name, text, len(points))
 

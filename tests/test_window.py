@@ -6,7 +6,7 @@ import unittest
 from pathlib import Path
 
 from checks import window
-from pavise import configuration
+from pavise import configuration, kit
 from tests.test_benches import ROOT, behaviour
 
 PAIR = ("pavise_camo_and2_1", "pavise_camo_or2_1")
@@ -163,9 +163,8 @@ class Points(unittest.TestCase):
             behaviour("pavise_camo_and2_1", f"0.45*{scale}", f"0.55*{scale}", 0.7))
         (cells / "pavise_camo_or2_1.spice").write_text(
             behaviour("pavise_camo_or2_1", f"0.85*{scale}", f"0.95*{scale}", 0.7))
-        text = window.deck("behavioural window", "tt", None, points, {"evaluate_ns": 500, "sense_ns": 10}, cells,
-                           window.bench_cells(circuit, PAIR), circuit, control, "/opt/pdk",
-                           configuration.spice_options())
+        text = window.deck("behavioural window", kit.models("tt"), None, points, {"evaluate_ns": 500, "sense_ns": 10},
+                           cells, window.bench_cells(circuit, PAIR), circuit, control, configuration.spice_options())
         name = "_".join(str(value) for pair in points for value in pair)
         return window.run_group(Path(folder) / name, text, len(points))
 

@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import os
 import pathlib
 import re
 import subprocess
@@ -33,7 +32,7 @@ VECTORS = ["00", "10", "01", "11"]
 
 def run_corner(name, folder, netlists):
     process, temperature, supply = CORNERS[name]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = kit.root()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "netlist.spice").write_text("".join(f".include {path}\n" for path in netlists))
     (folder / "corner.spice").write_text(
