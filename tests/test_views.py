@@ -1,6 +1,7 @@
 import os
 import subprocess
 import tempfile
+import time
 import tomllib
 import unittest
 from pathlib import Path
@@ -178,6 +179,28 @@ class HintCases(unittest.TestCase):
         self.assertEqual(self.faults("case_camo_and"), [])
         self.assertEqual(self.faults("case_camo_or"), [])
         self.assertEqual(self.pair("case_camo_and", "case_camo_or"), [])
+
+    def test_second_reader_of_a_held_mag_writes_the_same_gds(self):
+        held, release = self.work / "held", self.work / "release"
+        rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+        environment = dict(os.environ, CELL="case_camo_and", MAG_DIR=str(self.work), HELD=str(held),
+                           RELEASE=str(release))
+        holder = subprocess.Popen(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(CASES / "hold.tcl")],
+            env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+        )
+        try:
+            for _ in range(1200):
+                if held.exists() or holder.poll() is not None:
+                    break
+                time.sleep(0.05)
+            self.assertTrue(held.exists(), "the holding magic did not load case_camo_and")
+            code, errors = write_gds(self.work, "case_camo_and", self.work / "second.gds")
+        finally:
+            release.touch()
+            holder.wait(timeout=60)
+        self.assertEqual(code, 0, errors)
+        self.assertEqual((self.work / "second.gds").read_bytes(), (self.work / "case_camo_and.gds").read_bytes())
 
     def test_or_without_lvtn_hint_fails(self):
         faults = self.faults("case_camo_or_unhinted")

@@ -61,6 +61,9 @@ proc load_cell {} {
         }
     }
 
+    # the views only read the .mag; under make -j a second magic on a locked
+    # file opens it read-only and leaves cellname list self empty
+    locking disable
     load $path
     check_errors "reading $path"
     if {[cellname list self] ne $cell} {
