@@ -6,7 +6,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from characterise import liberty, verilog
+from characterise import domino, liberty, verilog
 from characterise.cells import CONSTRAINT_SLEWS, SLEWS, CellError, library_cells
 from characterise.constraints import characterise_constraint, characterise_leakage, characterise_pulse
 from characterise.simulate import SimulationError
@@ -39,6 +39,8 @@ def netlist_ports(path, name, ports):
 def tasks(name, cell, corner, netlist, folder, pdk):
     """Every ngspice process one cell needs at one corner, as (key, function) pairs."""
     cell = dict(cell, name=name)
+    if "domino" in cell:
+        return domino_tasks(cell, corner, netlist, folder, pdk)
     found = []
     for index, arc in enumerate(cell["arcs"]):
         found.append((("arc", index), lambda arc=arc, index=index: characterise_table(
@@ -57,6 +59,30 @@ def tasks(name, cell, corner, netlist, folder, pdk):
     return found
 
 
+def domino_tasks(cell, corner, netlist, folder, pdk):
+    """A domino cell's processes: CLK's rise and fall together for each vector, each input's rise, the
+    falling inputs' setup and hold, capacitance, and the precharge and evaluate currents."""
+    clock = cell["domino"]["clock"]
+    found = []
+    for index, arc in enumerate(cell["arcs"]):
+        side = {pin: value for pin, value in arc["when"].items() if pin != clock}
+        if arc["related"] == clock and arc["out_edge"] == "rise":
+            found.append((("clock", index), lambda side=side: domino.characterise_clock(
+                cell, side, corner, netlist, SLEWS, cell["loads"], folder / "clock", pdk)))
+        elif arc["related"] != clock:
+            found.append((("arc", index), lambda arc=arc, side=side: domino.characterise_input(
+                cell, arc["related"], side, corner, netlist, SLEWS, cell["loads"], folder / "inputs", pdk)))
+    for pin, side in cell["domino"]["sides"].items():
+        for kind in ("setup", "hold"):
+            found.append((("constraint", kind, pin), lambda pin=pin, side=side, kind=kind:
+                          domino.characterise_constraint(cell, pin, side, kind, corner, netlist, CONSTRAINT_SLEWS,
+                                                         folder / "constraints", pdk)))
+    found.append((("capacitance",), lambda: characterise_capacitance(
+        cell, corner, netlist, CAPACITANCE_SLEW, folder / "capacitance", pdk)))
+    found.append((("leakage",), lambda: domino.characterise_leakage(cell, corner, netlist, folder / "leakage", pdk)))
+    return found
+
+
 def timed(function):
     return function(), time.monotonic()
 
@@ -66,12 +92,17 @@ def assemble(cell, outcomes):
     for key, value in outcomes.items():
         if key[0] == "arc":
             result["arcs"][key[1]] = value
+        elif key[0] == "clock":
+            # a vector's fall arc follows its rise arc
+            result["arcs"][key[1]], result["arcs"][key[1] + 1] = value
         elif key[0] == "constraint":
             result["constraints"][(key[1], key[2])] = value
         else:
             result[key[0]] = value
     if "pulse" in cell:
         result["pulse_pin"] = cell["pulse"]
+    if "domino" in cell:
+        result["arcs"] = domino.energies(cell, result["arcs"], result["leakage"])
     return result
 
 
@@ -150,7 +181,8 @@ def main(argv=None):
             print(f"characterise: {corner_name}: no Liberty written", file=sys.stderr)
             failed = True
             continue
-        results = {name: assemble(cells[name], outcomes[corner_name][name]) for name in arguments.cells}
+        results = {name: assemble(dict(cells[name], name=name), outcomes[corner_name][name])
+                   for name in arguments.cells}
         text = liberty.library(corner, cells, areas, results, SLEWS, CONSTRAINT_SLEWS, command)
         arguments.out.mkdir(parents=True, exist_ok=True)
         target = arguments.out / f"pavise__{corner_name}.lib"

@@ -59,6 +59,52 @@ RECIPES = {
 }
 
 
+# domino evaluate starts at CLOCK_NS; the input arcs and CLK's fall wait EVALUATE_NS after it, long
+# enough for the slowest vector's Y to settle at ss
+CLOCK_NS = 0.5
+EVALUATE_NS = 6.0
+
+
+def domino(function, loads):
+    """Recipe of a two-input camouflaged gate: the vectors that read 1 and the side state of each input."""
+    reads = {"and": [(1, 1)], "or": [(0, 1), (1, 0), (1, 1)]}[function]
+    # the side level at which the input decides Y
+    side = 1 if function == "and" else 0
+    operator = "&" if function == "and" else "|"
+
+    def state(a, b):
+        return {"A": a, "B": b}
+
+    arcs = []
+    for a, b in reads:
+        vector = state(a, b)
+        arcs.append({"pin": "Y", "related": "CLK", "start": dict(vector, CLK=0), "at": CLOCK_NS, "out_edge": "rise",
+                     "sense": "positive_unate", "type": "combinational", "when": vector})
+        arcs.append({"pin": "Y", "related": "CLK", "start": dict(vector, CLK=0), "steps": {"CLK": [(CLOCK_NS, 1)]},
+                     "at": CLOCK_NS + EVALUATE_NS, "out_edge": "fall", "sense": "positive_unate",
+                     "type": "combinational", "when": vector})
+    for pin, other in (("A", "B"), ("B", "A")):
+        arcs.append({"pin": "Y", "related": pin, "start": {pin: 0, other: side, "CLK": 0},
+                     "steps": {"CLK": [(CLOCK_NS, 1)]}, "at": CLOCK_NS + EVALUATE_NS, "out_edge": "rise",
+                     "sense": "positive_unate", "type": "combinational", "when": {other: side, "CLK": 1}})
+    return {
+        "functions": {"Y": f"((A{operator}B)&CLK)"},
+        "loads": loads,
+        # the personalities differ in function, so no tool may swap one for the other
+        "footprint": f"pavise_camo_{function}2",
+        "domino": {"clock": "CLK", "sides": {"A": {"B": side}, "B": {"A": side}}},
+        "arcs": arcs,
+        # inputs during evaluate, CLK with every input high
+        "capacitance": {"A": {"B": side, "CLK": 1}, "B": {"A": side, "CLK": 1}, "CLK": {"A": 1, "B": 1}},
+        # precharge with each vector, then evaluate with each vector
+        "leakage": [{"A": a, "B": b, "CLK": clock} for clock in (0, 1) for a in (0, 1) for b in (0, 1)],
+    }
+
+
+RECIPES["pavise_camo_and2_1"] = domino("and", [0.0005, 0.002, 0.006, 0.02, 0.08])
+RECIPES["pavise_camo_or2_1"] = domino("or", [0.0005, 0.002, 0.006, 0.02, 0.08])
+
+
 class CellError(Exception):
     pass
 

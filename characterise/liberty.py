@@ -140,6 +140,16 @@ def cell_lines(name, cell, area, result, slews, constraint_slews):
                     rows = [[values[(clock, data)] for data in constraint_slews] for clock in constraint_slews]
                     lines += table(f"{edge}_constraint", "constraint", rows)
                 lines.append("            }")
+        sides = cell.get("domino", {}).get("sides", {})
+        if pin in sides:
+            # a domino input may only rise in evaluate, so only its fall is constrained
+            for kind in ("setup", "hold"):
+                values = result["constraints"][(kind, pin)]
+                rows = [[values[(clock, data)] for data in constraint_slews] for clock in constraint_slews]
+                lines += ["            timing () {", f"                related_pin : \"{cell['domino']['clock']}\";",
+                          f"                timing_type : {kind}_rising;"]
+                lines += table("fall_constraint", "constraint", rows)
+                lines.append("            }")
         if "pulse" in result and pin == result["pulse_pin"]:
             widths = result["pulse"]
             lines += ["            timing () {", f"                related_pin : \"{pin}\";",
@@ -159,17 +169,22 @@ def cell_lines(name, cell, area, result, slews, constraint_slews):
             lines.append(f"            function : \"{function}\";")
         groups = {}
         for arc, points in zip(cell["arcs"], result["arcs"]):
-            groups.setdefault((arc["related"], arc["type"], arc["sense"]), []).append((arc, points))
-        for (related, kind, sense), arcs in groups.items():
+            condition = when(arc["when"]) if "when" in arc else None
+            groups.setdefault((arc["related"], arc["type"], arc["sense"], condition), []).append((arc, points))
+        for (related, kind, sense, condition), arcs in groups.items():
             lines += ["            timing () {", f"                related_pin : \"{related}\";",
                       f"                timing_type : {kind};", f"                timing_sense : {sense};"]
+            if condition:
+                lines.append(f"                when : \"{condition}\";")
             for arc, points in arcs:
                 edge = arc["out_edge"]
                 lines += table(f"cell_{edge}", f"delay_{name}", grid(points, slews, loads, "delay", 1e9))
                 lines += table(f"{edge}_transition", f"delay_{name}", grid(points, slews, loads, "transition", 1e9))
             lines.append("            }")
-        for (related, kind, sense), arcs in groups.items():
+        for (related, kind, sense, condition), arcs in groups.items():
             lines += ["            internal_power () {", f"                related_pin : \"{related}\";"]
+            if condition:
+                lines.append(f"                when : \"{condition}\";")
             for arc, points in arcs:
                 lines += table(f"{arc['out_edge']}_power", f"energy_{name}", grid(points, slews, loads, "energy", 1e12))
             lines.append("            }")

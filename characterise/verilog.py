@@ -12,12 +12,18 @@ def middle(points, slews, loads, key):
 def specify(cell, result, slews, constraint_slews):
     loads = cell["loads"]
     delays = {}
+    # state-dependent arcs give the path their slowest state
     for arc, points in zip(cell["arcs"], result["arcs"]):
-        delays.setdefault((arc["related"], arc["type"], arc["pin"]), {})[arc["out_edge"]] = \
-            middle(points, slews, loads, "delay")
+        edges = delays.setdefault((arc["related"], arc["type"], arc["pin"]), {})
+        edges[arc["out_edge"]] = max(edges.get(arc["out_edge"], 0.0), middle(points, slews, loads, "delay"))
     lines = [f"    {MARK}", "    specify"]
+    domino = cell.get("domino")
     for (related, kind, pin), edges in delays.items():
         rise, fall = edges.get("rise"), edges.get("fall")
+        if domino and related != domino["clock"] and rise is not None and fall is None:
+            # a domino input moves Y only as it rises
+            lines.append(f"        ({related} => {pin}) = {rise:.3f};")
+            continue
         if rise is None or fall is None:
             raise ValueError(f"{cell['name']}: {related} to {pin} lacks an edge")
         path = f"({related} => {pin})"
@@ -33,6 +39,12 @@ def specify(cell, result, slews, constraint_slews):
             hold = result["constraints"][("hold", edge)][(middle_slew, middle_slew)]
             lines.append(f"        $setuphold({clock_edge} {constraints['clock']}, {data_edge} {constraints['data']}, "
                          f"{setup:.3f}, {hold:.3f});")
+    if domino:
+        middle_slew = constraint_slews[len(constraint_slews) // 2]
+        for pin in domino["sides"]:
+            setup = result["constraints"][("setup", pin)][(middle_slew, middle_slew)]
+            hold = result["constraints"][("hold", pin)][(middle_slew, middle_slew)]
+            lines.append(f"        $setuphold(posedge {domino['clock']}, negedge {pin}, {setup:.3f}, {hold:.3f});")
     if "pulse" in cell:
         width = result["pulse"][constraint_slews[len(constraint_slews) // 2]]
         lines.append(f"        $width(posedge {cell['pulse']}, {width:.3f});")

@@ -11,13 +11,14 @@ COMMAND = "make lib"
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 SLEW_NS = 0.15
 
-# our main arc and the kit cell's, each as (output pin, related pin)
+# our main arc and the kit cell's, each as (output pin, related pin) or (output pin, related pin, when);
+# the domino cells' is the vector on which both personalities read 1
 ARCS = {
     "pavise_inv_8": (("Y", "A"), ("Y", "A")),
     "pavise_latch_high_1": (("Q", "D"), ("Q", "D")),
     "pavise_clock_gate_4": (("GCLK", "CLK"), ("GCLK", "CLK")),
-    "pavise_camo_and2_1": (("Y", "CLK"), ("X", "A")),
-    "pavise_camo_or2_1": (("Y", "CLK"), ("X", "A")),
+    "pavise_camo_and2_1": (("Y", "CLK", "A&B"), ("X", "A")),
+    "pavise_camo_or2_1": (("Y", "CLK", "A&B"), ("X", "A")),
 }
 
 # units the report's columns are in; a library that states others is refused
@@ -224,16 +225,29 @@ class Library:
         return number(value, f"{self.path}: cell {name} {attribute}")
 
     def arc_group(self, name, arc, kind):
-        pin, related = arc
+        pin, related = arc[:2]
+        condition = arc[2] if len(arc) > 2 else None
         where = f"{self.path}: cell {name} pin {pin}"
         pins = [group for group in self.cell(name).children("pin") if pin in group.arguments]
         if len(pins) != 1:
             raise LibertyError(f"{self.path}: cell {name} has no pin {pin}")
         found = [group for group in pins[0].children(kind)
-                 if related in group.attributes.get("related_pin", "").split()]
+                 if related in group.attributes.get("related_pin", "").split()
+                 and (condition is None or group.attributes.get("when") == condition)]
+        what = f"{kind} groups from {related}" + (f" when {condition}" if condition else "")
         if len(found) != 1:
-            raise LibertyError(f"{where}: {len(found)} {kind} groups from {related}, not one")
+            raise LibertyError(f"{where}: {len(found)} {what}, not one")
         return found[0], f"{where} {kind} from {related}"
+
+    def leakage_states(self, name):
+        """Each leakage_power group's when and value, in the file's order."""
+        found = []
+        for group in self.cell(name).children("leakage_power"):
+            where = f"{self.path}: cell {name} leakage_power"
+            if "when" not in group.attributes or "value" not in group.attributes:
+                raise LibertyError(f"{where}: a group without when or value")
+            found.append((group.attributes["when"], number(group.attributes["value"], where)))
+        return found
 
     def table(self, group, kind, template_kind, where):
         tables = group.children(kind)
@@ -318,10 +332,18 @@ def compare(ours, kit, cells, groups):
     for group in groups:
         if all(name in names for name in group):
             load = middle_load(ours, group[0], ARCS[group[0]][0])
+            states = [dict(ours.leakage_states(name)) for name in group]
+            if any(set(found) != set(states[0]) for found in states):
+                raise LibertyError(f"{ours.path}: {listing(list(group))} differ in their leakage states")
             pairs.append({"cells": group, "load": load,
-                          "figures": [ours.figures(name, ARCS[name][0], load) for name in group]})
+                          "figures": [ours.figures(name, ARCS[name][0], load) for name in group],
+                          "states": states})
     missing = [name for name in cells if name not in names]
     return rows, pairs, missing
+
+
+def power(value):
+    return f"{value:,.0f}" if abs(value) >= 1000 else f"{value:#.4g}"
 
 
 def listing(names):
@@ -337,8 +359,9 @@ def report(rows, pairs, missing, ours_path, kit_path):
         f"`{Path(kit_path).name}`. Area is the Liberty `area` in um2 and leakage is `cell_leakage_power` in nW. "
         "Delay is the mean of cell_rise and cell_fall of the main arc in ns, and energy is rise_power plus "
         "fall_power of that arc's internal_power in pJ. The main arc is A to Y for the inverter, D to Q for the "
-        "latch, CLK to GCLK for the clock gate and CLK to Y for the domino cells, whose kit counterparts have no "
-        "clock and are read from A to X.",
+        "latch, CLK to GCLK for the clock gate and CLK to Y with every input high for the domino cells, whose kit "
+        "counterparts have no clock and are read from A to X. The domino cells' leakage is the mean of their "
+        "states, half of which carry the comparator's current through evaluate.",
         "",
         f"Delay and energy are read at an input slew of {SLEW_NS:g} ns and at the load in the third column, the "
         "middle index of our cell's delay table, interpolated bilinearly in each library's own index grid.",
@@ -364,8 +387,10 @@ def report(rows, pairs, missing, ours_path, kit_path):
             "## Camouflaged pair",
             "",
             f"A difference between the two personalities in delay or energy is a side channel that can tell them "
-            f"apart. The table gives both for CLK to Y at an input slew of {SLEW_NS:g} ns and {pair['load']:g} pF, "
-            f"with the difference of {second_name} from {first_name} in %.",
+            f"apart. The table gives both for CLK to Y with every input high, at an input slew of {SLEW_NS:g} ns "
+            f"and {pair['load']:g} pF, and the supply power of each leakage state, with the difference of "
+            f"{second_name} from {first_name} in %. With CLK high the states carry the comparator's current "
+            "through evaluate.",
             "",
             f"| quantity | {first_name} | {second_name} | difference (%) |",
             "|---|---|---|---|",
@@ -374,6 +399,11 @@ def report(rows, pairs, missing, ours_path, kit_path):
             difference = (second[quantity] - first[quantity]) / abs(first[quantity]) * 100
             lines.append(f"| {quantity} ({unit}) | {first[quantity]:.4f} | {second[quantity]:.4f} "
                          f"| {difference:+.2f} |")
+        first_states, second_states = pair["states"][:2]
+        for state, value in first_states.items():
+            other = second_states[state]
+            difference = (other - value) / abs(value) * 100 if value else 0.0
+            lines.append(f"| leakage, {state} (nW) | {power(value)} | {power(other)} | {difference:+.2f} |")
     return "\n".join(lines) + "\n"
 
 

@@ -158,6 +158,26 @@ def our_cell(name, output, related, figures=OURS):
     return OUR_CELL.format(name=name, output=output, related=related, **figures)
 
 
+# a domino cell: the arc of every input high, a decoy arc of another vector with other numbers, before
+# or after it, and leakage states
+DECOY = dict(OURS, cell_rise=["9.0, 9.0, 9.0", "9.0, 9.0, 9.0"], rise_power=["9.0, 9.0, 9.0", "9.0, 9.0, 9.0"])
+STATES = {"!A&!B&CLK": 1000.0, "A&B&CLK": 2000.0, "A&B&!CLK": 0.25}
+
+
+def domino_cell(name, figures=OURS, states=STATES, decoy_first=False):
+    def arc(figures, condition):
+        text = our_cell(name, "Y", "CLK", figures)
+        body = text[text.index("            timing ()"):text.rindex("        }\n    }")]
+        return body.replace('related_pin : "CLK";', f'related_pin : "CLK";\n                when : "{condition}";')
+    arcs = [arc(figures, "A&B"), arc(DECOY, "!A&B")]
+    text = our_cell(name, "Y", "CLK", figures)
+    head = text[:text.index("            timing ()")]
+    leakage = "".join(f'        leakage_power () {{\n            when : "{state}";\n            value : {value};\n'
+                      f'        }}\n' for state, value in states.items())
+    head = head.replace("        pin (", leakage + "        pin (", 1)
+    return head + "".join(reversed(arcs) if decoy_first else arcs) + "        }\n    }\n"
+
+
 def kit_cell(name, output, related, figures=KIT):
     tables = {}
     for kind, template in (("cell_rise", "del_1_3_3"), ("cell_fall", "del_1_3_3"),
@@ -243,8 +263,34 @@ class Report(Run, unittest.TestCase):
         self.assertNotIn("Camouflaged pair", text)
 
     def test_camouflaged_pair(self):
-        ours = library(OUR_HEADER, [our_cell("pavise_camo_and2_1", "Y", "CLK"),
-                                    our_cell("pavise_camo_or2_1", "Y", "CLK", OTHER)])
+        for decoy_first in (False, True):
+            with self.subTest(decoy_first=decoy_first):
+                self.check_pair(decoy_first)
+
+    def test_pair_with_other_leakage_states_fails(self):
+        states = dict(STATES)
+        states.pop("A&B&!CLK")
+        ours = library(OUR_HEADER, [domino_cell("pavise_camo_and2_1"),
+                                    domino_cell("pavise_camo_or2_1", OTHER, states)])
+        kit = library(KIT_HEADER, [kit_cell("sky130_fd_sc_hd__and2_1", "X", "A"),
+                                   kit_cell("sky130_fd_sc_hd__or2_1", "X", "A")])
+        code, text, errors = self.run_report(ours, kit)
+        self.assertEqual(code, 1)
+        self.assertIn("differ in their leakage states", errors)
+
+    def test_domino_cell_without_the_arc_of_every_input_high_fails(self):
+        broken = domino_cell("pavise_camo_and2_1").replace('when : "A&B";', 'when : "A&!B";')
+        ours = library(OUR_HEADER, [broken, domino_cell("pavise_camo_or2_1", OTHER)])
+        kit = library(KIT_HEADER, [kit_cell("sky130_fd_sc_hd__and2_1", "X", "A"),
+                                   kit_cell("sky130_fd_sc_hd__or2_1", "X", "A")])
+        code, text, errors = self.run_report(ours, kit)
+        self.assertEqual(code, 1)
+        self.assertIn("0 timing groups from CLK when A&B, not one", errors)
+
+    def check_pair(self, decoy_first):
+        states = {state: value * 1.5 for state, value in STATES.items()}
+        ours = library(OUR_HEADER, [domino_cell("pavise_camo_and2_1", decoy_first=decoy_first),
+                                    domino_cell("pavise_camo_or2_1", OTHER, states, decoy_first)])
         kit = library(KIT_HEADER, [kit_cell("sky130_fd_sc_hd__and2_1", "X", "A"),
                                    kit_cell("sky130_fd_sc_hd__or2_1", "X", "A")])
         code, text, errors = self.run_report(ours, kit)
@@ -256,6 +302,8 @@ class Report(Run, unittest.TestCase):
         self.assertIn("at an input slew of 0.15 ns and 0.004 pF", text)
         self.assertIn("| delay (ns) | 0.2250 | 0.2475 | +10.00 |", text)
         self.assertIn("| energy (pJ) | 0.0320 | 0.0400 | +25.00 |", text)
+        self.assertIn("| leakage, !A&!B&CLK (nW) | 1,000 | 1,500 | +50.00 |", text)
+        self.assertIn("| leakage, A&B&!CLK (nW) | 0.2500 | 0.3750 | +50.00 |", text)
         self.assertIn("pavise_inv_8, pavise_latch_high_1 and pavise_clock_gate_4 are not yet characterised", text)
 
 
@@ -308,7 +356,7 @@ class Failures(Run, unittest.TestCase):
 
 
 class RealFiles(Run, unittest.TestCase):
-    def test_static_cells_beside_the_kit(self):
+    def test_every_logic_cell_beside_the_kit(self):
         with tempfile.TemporaryDirectory() as folder:
             out = Path(folder) / "comparison.md"
             errors = io.StringIO()
@@ -316,10 +364,12 @@ class RealFiles(Run, unittest.TestCase):
                 code = kit_compare.main(["--lib", str(REAL_LIB), "--kit", str(REAL_KIT), "--out", str(out)])
             self.assertEqual(code, 0, errors.getvalue())
             rows = self.table_rows(out.read_text())
-        self.assertEqual([row[:2] for row in rows], [["pavise_inv_8", "sky130_fd_sc_hd__inv_8"],
+        self.assertEqual([row[:2] for row in rows], [["pavise_camo_and2_1", "sky130_fd_sc_hd__and2_1"],
+                                                     ["pavise_camo_or2_1", "sky130_fd_sc_hd__or2_1"],
+                                                     ["pavise_inv_8", "sky130_fd_sc_hd__inv_8"],
                                                      ["pavise_latch_high_1", "sky130_fd_sc_hd__dlxtp_1"],
                                                      ["pavise_clock_gate_4", "sky130_fd_sc_hd__dlclkp_4"]])
-        self.assertEqual(rows[0][4], "11.26")
+        self.assertEqual(rows[2][4], "11.26")
 
 
 if __name__ == "__main__":

@@ -29,6 +29,15 @@ module pavise_camo_and2_1 (
 
     assign Y = !CLK ? 1'b0 : fallen ? 1'bx : A & B;
 
+    // specify block written by make liberty from the tt tables
+    specify
+        (CLK => Y) = (0.292, 0.214);
+        (A => Y) = 0.236;
+        (B => Y) = 0.225;
+        $setuphold(posedge CLK, negedge A, -0.182, 0.225);
+        $setuphold(posedge CLK, negedge B, -0.182, 0.224);
+    endspecify
+
 endmodule
 `endcelldefine
 

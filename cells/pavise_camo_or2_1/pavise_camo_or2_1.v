@@ -29,6 +29,15 @@ module pavise_camo_or2_1 (
 
     assign Y = !CLK ? 1'b0 : fallen ? 1'bx : A | B;
 
+    // specify block written by make liberty from the tt tables
+    specify
+        (CLK => Y) = (1.369, 0.234);
+        (A => Y) = 1.216;
+        (B => Y) = 1.155;
+        $setuphold(posedge CLK, negedge A, -0.778, 1.291);
+        $setuphold(posedge CLK, negedge B, -0.821, 1.262);
+    endspecify
+
 endmodule
 `endcelldefine
 

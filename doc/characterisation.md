@@ -2,7 +2,7 @@
 
 `make liberty` (`$PYTHON_EXE -m characterise`) writes `build/lib/pavise__CORNER.lib` at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 and the models with their specify blocks in `build/verilog/`. `make lib` copies both into `lib/` and `cells/NAME/`, and signoff's rebuilt check holds the committed files to the built ones. Every simulation runs on the netlist that `signoff extract` writes, with the kit's models from `libs.tech/combined` at the corner's process, temperature and supply (`pavise/kit.py` writes the lines of the corner's section of `sky130.lib.spice` into each deck, since a `.lib` line makes ngspice read the files of every section, about 10 s a process), with the option line of `signoff/pavise.toml` (`[spice] options`) and one thread a process. The wells sit on the rails.
 
-The characteriser takes the library's cells from `signoff/pavise.toml` and their pins and directions from each cell's CDL, and leaves out the tap and the filler, which have no logic pins. Each logic cell needs a recipe in `characterise/cells.py` (its functions, loads, arcs, leakage states and constraints). A logic cell without one stops the run, unless a `pavise:liberty` row of `signoff/pending` names it, in which case the run prints the cell and that row's reason. The camouflaged pair is left out in this way, so it is absent from the Liberty. The deck instantiates each extracted netlist in the CDL's port order, and a netlist whose ports differ stops the run.
+The characteriser takes the library's cells from `signoff/pavise.toml` and their pins and directions from each cell's CDL, and leaves out the tap and the filler, which have no logic pins. Each logic cell needs a recipe in `characterise/cells.py` (its functions, loads, arcs, leakage states and constraints). A logic cell without one stops the run, unless a `pavise:liberty` row of `signoff/pending` names it, in which case the run prints the cell and that row's reason. The deck instantiates each extracted netlist in the CDL's port order, and a netlist whose ports differ stops the run.
 
 ## Tables
 
@@ -23,6 +23,7 @@ Input slews are 0.01, 0.05, 0.15, 0.5 and 1.5 ns, measured from 20% to 80% as in
 | pavise_inv_8 | 0.0005, 0.005, 0.02, 0.08, 0.29 |
 | pavise_latch_high_1 | 0.0005, 0.002, 0.006, 0.02, 0.08 |
 | pavise_clock_gate_4 | 0.0005, 0.004, 0.015, 0.06, 0.2 |
+| pavise_camo_and2_1, pavise_camo_or2_1 | 0.0005, 0.002, 0.006, 0.02, 0.08 |
 
 A setup passes when the new level reaches the output no more than 10% later than with the data 3 ns ahead, as in the kit. A hold passes when the output stays within a tenth of the supply of its old level, and for the clock gate when GCLK also keeps its latched level. The leakage runs last 2 ms because the node between two series devices that are both off settles through leakage alone, with time steps of up to 10 us once the state is set. A scratch run of 30 ns, not kept, gave about 1.3 nW for a stored state of the latch where the 2 ms run gives 32 pW.
 
@@ -34,7 +35,27 @@ A setup passes when the new level reaches the output no more than 10% later than
 | pavise_latch_high_1 | D to Q while GATE is high; GATE rising to Q | setup and hold of D against GATE falling; high pulse of GATE |
 | pavise_clock_gate_4 | CLK to GCLK, with the enable latched high | setup and hold of GATE against CLK rising; high pulse of CLK |
 
+| pavise_camo_and2_1 | CLK to Y, rise and fall, when A&B; A to Y rise when B&CLK, B to Y rise when A&CLK | setup and hold of a falling A and a falling B against CLK rising |
+| pavise_camo_or2_1 | CLK to Y, rise and fall, when !A&B, A&!B and A&B; A to Y rise when !B&CLK, B to Y rise when !A&CLK | as pavise_camo_and2_1 |
+
 The clock gate is written as `clock_gating_integrated_cell : "latch_posedge"` with the state function `(CLK*IQ)`. The specify blocks take each delay, setup, hold and width at the tt table's middle point.
+
+## Domino cells
+
+The camouflaged pair's Liberty function is `((A&B)&CLK)` or `((A|B)&CLK)`, and each personality has its own footprint, since no tool may swap one for the other. Each arc of the pair carries the state it was taken in as `when`, so the three vectors that read 1 in the OR cell have their own CLK arcs. The decks start in precharge from the operating point with the inputs at their levels.
+
+| figure | how it is taken |
+|---|---|
+| CLK to Y | one run a point for each vector that reads 1: CLK rises at 0.5 ns, stays high for 10 ns after its ramp and falls, and the run ends 6 ns after the fall's ramp |
+| input to Y | CLK rises at 0.5 ns with the other input at its side level (high in the AND cell, low in the OR cell), and the input rises 10 ns later |
+| setup, hold | a falling input against CLK rising, with the other input at its side level and the load of the second index: at the setup Y stays below a tenth of the supply, and with the input held for the hold Y still rises past 90% of it; searched to 4 ps for each clock slew by each input slew of 0.01, 0.15 and 1.5 ns |
+| precharge states | each vector with CLK low, over 1 ms to 1.9 ms as for the static cells |
+| evaluate states | each vector with CLK high, the mean supply current from 10 ns to 50 ns after CLK rises out of a precharge |
+| energy | supply energy less the states' currents, as below |
+
+The evaluate states carry the comparator's current, which flows through every evaluate and falls as X creeps up. Liberty's model of a cycle is the energy of each arc plus each state's power over the time spent in it. The characteriser fixes the split for the block's 10 MHz, whose evaluate lasts 50 ns: the state's power is the mean from 10 ns to 50 ns, CLK's rise is charged with the supply energy from the start of its ramp to 10 ns after its midpoint less that power after the midpoint, CLK's fall with the energy from the start of its ramp to the end of the run less that power before its midpoint, and an input's rise with the energy from its ramp to the end of the run less the power of the state before its midpoint and after it. The precharge current before CLK rises and after it falls comes off too, and the load's C V^2 comes off each rising output.
+
+The first search point of a setup or hold bisects from -4 ns to 3 ns (setup) or from -2 ns to 8 ns (hold), and each later point starts from a window of 0.4 ns around its prediction: the point before along the first row or column, extrapolated from the two before it, and inside the grid the sum of its two neighbours less their common neighbour. An end of the window that turns out to lie on the wrong side moves out by 0.4 ns. A point takes at most 40 runs, and its runs take time steps of at most 50 ps. signoff does not simulate these constraints, since the precharge condition lets no input fall in evaluate, so `tests/test_domino.py` checks them.
 
 ## Processes
 
