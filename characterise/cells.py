@@ -59,34 +59,21 @@ RECIPES = {
 }
 
 
-# domino evaluate starts at CLOCK_NS; the input arcs and CLK's fall wait EVALUATE_NS after it, long
-# enough for the slowest vector's Y to settle at ss
-CLOCK_NS = 0.5
-EVALUATE_NS = 6.0
-
-
 def domino(function, loads):
-    """Recipe of a two-input camouflaged gate: the vectors that read 1 and the side state of each input."""
+    """Recipe of a two-input camouflaged gate: the vectors that read 1 and the side state of each input;
+    characterise/domino.py sets the times of its decks."""
     reads = {"and": [(1, 1)], "or": [(0, 1), (1, 0), (1, 1)]}[function]
     # the side level at which the input decides Y
     side = 1 if function == "and" else 0
     operator = "&" if function == "and" else "|"
-
-    def state(a, b):
-        return {"A": a, "B": b}
-
     arcs = []
     for a, b in reads:
-        vector = state(a, b)
-        arcs.append({"pin": "Y", "related": "CLK", "start": dict(vector, CLK=0), "at": CLOCK_NS, "out_edge": "rise",
-                     "sense": "positive_unate", "type": "combinational", "when": vector})
-        arcs.append({"pin": "Y", "related": "CLK", "start": dict(vector, CLK=0), "steps": {"CLK": [(CLOCK_NS, 1)]},
-                     "at": CLOCK_NS + EVALUATE_NS, "out_edge": "fall", "sense": "positive_unate",
-                     "type": "combinational", "when": vector})
+        for edge in ("rise", "fall"):
+            arcs.append({"pin": "Y", "related": "CLK", "out_edge": edge, "sense": "positive_unate",
+                         "type": "combinational", "when": {"A": a, "B": b}})
     for pin, other in (("A", "B"), ("B", "A")):
-        arcs.append({"pin": "Y", "related": pin, "start": {pin: 0, other: side, "CLK": 0},
-                     "steps": {"CLK": [(CLOCK_NS, 1)]}, "at": CLOCK_NS + EVALUATE_NS, "out_edge": "rise",
-                     "sense": "positive_unate", "type": "combinational", "when": {other: side, "CLK": 1}})
+        arcs.append({"pin": "Y", "related": pin, "out_edge": "rise", "sense": "positive_unate",
+                     "type": "combinational", "when": {other: side, "CLK": 1}})
     return {
         "functions": {"Y": f"((A{operator}B)&CLK)"},
         "loads": loads,

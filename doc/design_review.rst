@@ -55,7 +55,7 @@ The severities are these.
      - An input latch on the inverted gated clock is still open when the domino starts to evaluate, so a falling input leaves Y wrongly high, and rise-only arcs never time it.
      - blocks function
      - Each domino input has setup and hold against the rising CLK for a falling input, and the block's STA times both latch races at the three Liberty corners.
-     - Pending rows ``pavise:liberty:pavise_camo_*``, ``plan:view:liberty`` and ``plan:block:keyed_match``: the characteriser does not yet take the domino pair.
+     - The Liberty gives each input of the pair a setup and a hold against CLK rising for a falling input at the three corners, and the specify blocks carry them (``doc/characterisation.md``, "Domino cells"). signoff does not simulate them, since the precharge condition lets no input fall in evaluate, so the FallingInput cases of ``tests/test_domino.py`` run a setup of the OR cell and a hold of the AND cell, each against single runs 15 ps to either side. The block's STA of both races: ``plan:block:keyed_match``.
    * - R6
      - With rip-up off, ``make router`` only prints a lower completion, and with a Verilog model that keeps Y on a falling input the block simulation still passes every key.
      - hides a fault
@@ -65,7 +65,7 @@ The severities are these.
      - Inputs from transparent latches stay high through precharge while the discharge devices hold the cascades low, so a gated-off block draws a static current that depends on the personality.
      - blocks function
      - A clocked header, the same device in both personalities, feeds every branch, and the precharge current of each vector is a Liberty leakage state.
-     - The pair has a pfet_01v8 header on clock_bar, and row precharge_current2 passes at 22.7 nA (signoff run of 2026-12-20). Pending rows ``plan:view:liberty`` and ``pavise:liberty:pavise_camo_*`` for the leakage states, since the characteriser does not yet take the pair.
+     - The pair has a pfet_01v8 header on clock_bar, and row precharge_current2 passes at 22.7 nA (signoff run of 2026-12-20). The Liberty gives the supply power of each vector with CLK low and with CLK high as leakage states at the three corners (``doc/characterisation.md``, "Domino cells"), and signoff's arcs check compares the states it samples. The CLK-high states that it solves at DC are pending as ``pavise:arcs:pavise_camo_*/*/leakage/*&CLK`` (tool), with the EvaluateCurrent case of ``tests/test_domino.py`` in their place.
    * - R8
      - Pins on a 0.34 um grid in x land at 23 different offsets from the block's 0.46 um tracks, and a contacted gate pitch needs about 0.43 um.
      - blocks the block
@@ -75,7 +75,7 @@ The severities are these.
      - One ngspice process for each table point loads the kit's models about 1,100 times a corner, which takes about 90 minutes for two corners on 2 cores.
      - blocks sign-off
      - One ngspice process covers a whole table or bisection, and CI prints each stage's time.
-     - ``make liberty`` runs each delay table, each setup, hold and pulse-width search and each cell's leakage states in one ngspice process, 72 processes for the three static cells at three corners on one pool of workers (``doc/characterisation.md``). Each deck holds the lines of its corner's section of the kit's model library, since a ``.lib`` line made ngspice read the files of every section, about 10 s a process. ``.ci/run`` prints the time of each stage, characterisation included; the README's section "CI time" gives them on 2 and 8 cores.
+     - ``make liberty`` runs each delay table, each setup, hold and pulse-width search and each cell's leakage states in one ngspice process, 132 processes for the five logic cells at three corners on one pool of workers (``doc/characterisation.md``). A domino cell's CLK rise and fall share a process, and its falling-input searches start each point from a prediction out of the points before. Each deck holds the lines of its corner's section of the kit's model library, since a ``.lib`` line made ngspice read the files of every section, about 10 s a process. ``.ci/run`` prints the time of each stage, characterisation included; the README's section "CI time" gives them on 2 and 8 cores.
    * - R10
      - Sixteen row cells give 528 junctions, above the 500 that signoff lays outside a release, so some pairs are never checked in CI.
      - hides a fault

@@ -73,7 +73,7 @@ The template (`tech/template.toml`) fixes the row height and its horizontal trac
 
 ## Using the library in a block
 
-A block flow reads the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), `lef/pavise_site.lef` and the cells' LEF in `lef/`. Its timing comes from `lib/pavise__tt_025C_1v80.lib`, `lib/pavise__ss_100C_1v60.lib` and `lib/pavise__ff_n40C_1v95.lib`, which hold the inverter, the latch and the clock gate; the camouflaged pair is not characterised yet. Rows are made of pavise_site, 0.46 um by 5.10 um, with every other row flipped.
+A block flow reads the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), `lef/pavise_site.lef` and the cells' LEF in `lef/`. Its timing comes from `lib/pavise__tt_025C_1v80.lib`, `lib/pavise__ss_100C_1v60.lib` and `lib/pavise__ff_n40C_1v95.lib`, which hold every logic cell. The camouflaged pair's arcs and leakage states carry their input vector as `when`, and its inputs have setup and hold against CLK rising for a falling input only. Rows are made of pavise_site, 0.46 um by 5.10 um, with every other row flipped.
 
 The routing tracks are those of the kit's hd platform. `tech/pavise_tracks.tcl` holds them as `make_tracks` commands, and an OpenROAD-flow-scripts design points `MAKE_TRACKS` at it. It is generated from `tech/template.toml` and the kit's technology LEF, and the generator stops when the kit's li1, met1 and met2 tracks leave the template's grid.
 

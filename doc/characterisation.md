@@ -59,12 +59,14 @@ The first search point of a setup or hold bisects from -4 ns to 3 ns (setup) or 
 
 ## Processes
 
-Each table, each setup, hold or pulse search, the input capacitances of a cell and its leakage states take one ngspice process each, 24 a corner and 72 in all, on one pool of as many workers as `nproc` counts cores. `make speed-characterise` runs the same into `build/speed-characterise/` and prints the process count of each corner, the time after the start at which its last process finished, and the whole wall time. In the two-core CI run at 107457b (README, "CI time") the characteriser took 369 s: tt was done at 131 s, ss at 243 s and ff at 369 s.
+Each table, each setup, hold or pulse search, the input capacitances of a cell and its leakage states take one ngspice process each, and a domino cell's CLK rise and fall for one vector share one: 24 a corner for the static cells, 9 for pavise_camo_and2_1 and 11 for pavise_camo_or2_1, 44 a corner and 132 in all, on one pool of as many workers as `nproc` counts cores. `make speed-characterise` runs the same into `build/speed-characterise/` and prints the process count of each corner, the time after the start at which its last process finished, and the whole wall time. In the two-core CI run at 107457b (README, "CI time") the characteriser took 369 s: tt was done at 131 s, ss at 243 s and ff at 369 s.
 
 ## Results
 
-`doc/kit_comparison.md` puts each characterised cell beside its kit counterpart at tt. The inverter's choice of pull-up is measured in `doc/cells.md`. signoff's arcs check confirms the leakage states of every characterised cell.
+`doc/kit_comparison.md` puts each characterised cell beside its kit counterpart at tt, and the two personalities of the pair beside each other. With an input high in evaluate the OR cell draws 40% to 50% less supply current than the AND cell at tt, a side channel far larger than their difference in delay or energy. The inverter's choice of pull-up is measured in `doc/cells.md`.
+
+signoff's arcs check confirms every delay and transition table of the pair at one grid point, its capacitances, and the leakage states that it samples with CLK low. Two kinds of its items fail on the pair and are pending with reasons that start with 'tool:'. It solves a CLK-high state at DC, where X floats and gmin sets its level. It takes CLK's energy from an evaluate of 2 ns, less the supply current at the end of each phase, while the pair's current falls through evaluate, so that split moves with the evaluate's length.
 
 ## Tests
 
-`tests/test_characterise.py` checks the cell list read from signoff's configuration and the CDL (a row part skipped, a logic cell without a recipe refused unless a pending row names it, outputs against the recipe, a missing or garbled CDL, a netlist whose ports differ from the CDL), the parsing of ngspice's lines, that a failed deck is named and that a garbled netlist stops its corner with no Liberty and no model written, the wider pulse width of the two written levels in either order, and the inverter's rise plus fall energy at 0.15 ns and 0.02 pF against a second deck that runs one whole cycle, within 5%. `tests/test_kit.py` checks that the lines of a section of the kit's model library give the same nfet current at ss as its `.lib` line, and that an unknown section, a missing library, a nested `.lib`, a missing include and a section without a model file fail. signoff's arcs check simulates the delays, transitions, constraints, capacitances, three leakage states and each pin's rise plus fall energy again.
+`tests/test_characterise.py` checks the cell list read from signoff's configuration and the CDL (a row part skipped, a logic cell without a recipe refused unless a pending row names it, outputs against the recipe, a missing or garbled CDL, a netlist whose ports differ from the CDL), the parsing of ngspice's lines, that a failed deck is named and that a garbled netlist stops its corner with no Liberty and no model written, the wider pulse width of the two written levels in either order, and the inverter's rise plus fall energy at 0.15 ns and 0.02 pF against a second deck that runs one whole cycle, within 5%. `tests/test_domino.py` checks the pair's recipes (the side level of each input, the vectors that read 1, a leakage state on either side of every arc), the start of each constraint search, the energy split against a hand calculation and a missing state, a short or garbled result, and the Liberty and specify lines of a domino cell. On the CDL at tt it checks a setup of the OR cell's falling A and a hold of the AND cell's against single runs 15 ps to either side, an evaluate state against the mean ground current of a second deck within 2%, and the OR cell's CLK rise plus fall energy with B high, at 0.15 ns and 0.006 pF, against a whole 50 ns evaluate less its state's power, within 5%. A setup of the wrong sense, the states of the clock's energy swapped and the power in the wrong unit each fail these cases (scratch copies, 2026-12-21). `tests/test_kit.py` checks that the lines of a section of the kit's model library give the same nfet current at ss as its `.lib` line, and that an unknown section, a missing library, a nested `.lib`, a missing include and a section without a model file fail. signoff's arcs check simulates the delays, transitions, constraints of the static cells, capacitances, three leakage states and each pin's rise plus fall energy again.
