@@ -25,37 +25,36 @@ No release is cut unless `make release-check` passes. It runs the personality ch
 
 ## CI time
 
-`bash .ci/run` prints the wall time of each stage. The specification holds CI to 60 minutes, also on a machine of two cores; the project keeps it within 45 minutes there, so that the keyed match block and the camouflaged pair's Liberty fit in the rest. Every stage runs as many jobs as `nproc` counts cores, which under `taskset` are the cores it leaves: `make -j` for the views, `ctest -j`, the test modules, the characteriser's ngspice processes and `signoff run -j`.
+`bash .ci/run` prints the wall time of each stage. The specification holds CI to 60 minutes, also on a machine of two cores; the project keeps it within 45 minutes there, so that the keyed match block fits in the rest. Every stage runs as many jobs as `nproc` counts cores, which under `taskset` are the cores it leaves: `make -j` for the views, `ctest -j`, the test modules, the characteriser's ngspice processes and `signoff run -j`.
 
-Stage times of `bash .ci/run` on clean clones, 2026-12-21, in seconds; two cores means `taskset -c 0,1`:
+Stage times of `bash .ci/run` on clean clones, 2026-12-21, in seconds; two cores means `taskset -c 0,1`. The camouflaged pair is in the Liberty from 6a586a4 on.
 
-| stage | 721da40, 2 cores | 107457b, 2 cores | 721da40, 8 cores | 107457b, 8 cores |
-|---|---|---|---|---|
-| unit | 185.2 | 74.6 | 99.9 | 41.1 |
-| views | 26.9 | 14.6 | 15.4 | 8.0 |
-| characterise | 1829.4 | 369.8 | 346.4 | 138.8 |
-| signoff | 2884.3 | 1139.6 | 1401.2 | 598.4 |
-| signoff-tests | 159.8 | 47.5 | 145.6 | 38.1 |
-| total | 5089 | 1649 | 2012 | 828 |
+| stage | 721da40, 2 cores | 107457b, 2 cores | 6a586a4, 2 cores | 721da40, 8 cores | 107457b, 8 cores |
+|---|---|---|---|---|---|
+| unit | 185.2 | 74.6 | 58.3 | 99.9 | 41.1 |
+| views | 26.9 | 14.6 | 14.0 | 15.4 | 8.0 |
+| characterise | 1829.4 | 369.8 | 639.9 | 346.4 | 138.8 |
+| signoff | 2884.3 | 1139.6 | 791.5 | 1401.2 | 598.4 |
+| signoff-tests | 159.8 | 47.5 | 27.0 | 145.6 | 38.1 |
+| total | 5089 | 1649 | 1534 | 2012 | 828 |
 
-The two-core run at 721da40 shared the machine with other work on its other six cores, and ran eight characteriser processes and signoff's default number of jobs on its two. The other runs had the machine to themselves. In the two-core run at 107457b the signoff checks that took longest were spec (653 s), faults (484 s), logic (255 s) and arcs (231 s), against 1706, 1175, 622 and 754 s at 721da40.
+The two-core run at 721da40 shared the machine with other work on its other six cores, and ran eight characteriser processes and signoff's default number of jobs on its two. The other runs had the machine to themselves. The signoff checks that took longest on two cores were these:
 
-The time went down for these reasons:
+| check | 721da40 | 107457b | 6a586a4 |
+|---|---|---|---|
+| spec | 1706 | 653 | 460 |
+| faults | 1175 | 484 | 329 |
+| arcs | 754 | 231 | 312 |
+| logic | 622 | 255 | 202 |
+
+The spec check runs the same decks at 107457b and 6a586a4, so its figure varies by about 200 s from run to run on this machine. The time went down from 721da40 for these reasons:
 
 - Each ngspice deck of the project holds the lines of its corner's section of the kit's model library (`pavise/kit.py`), since a `.lib` line makes ngspice read the files of every section, about 10 s a process.
 - The characteriser's leakage runs take time steps of up to 10 us, its tables settle for 10 ns after the input's ramp, and its setup, hold and pulse searches stop at 1.2 ps (`doc/characterisation.md`).
 - The window bench's searches after the first start at the least margin so far (`doc/window.md`).
 - The test modules of a stage run at once, and no stage runs more jobs than there are cores.
 
-Still to come, with their expected cost on two cores:
-
-| addition | expected (s) | basis |
-|---|---|---|
-| the pair's Liberty in characterise | about 1,000 | per cell and corner, four tables, four constraint searches, the capacitances and the leakage states; the clock gate's decks of the same kinds took 9.8 core-s a table and 26.6 a search in the run at 107457b, and a transient of the pair takes 2.3 times the clock gate's (one 20 ns run at tt, not kept) |
-| the pair in signoff's arcs check | about 350 | the check's 231 s for three cells, scaled by the same factor for two more |
-| the keyed match block | 300 to 600 | the machine description `chip` ("Known to work"): a small block through OpenROAD-flow-scripts in 1 to 3 minutes on 8 cores and two to three times as long on 2, plus its simulations and timing |
-
-With both, CI on two cores would come to about 3,300 to 3,600 s, so the pair's constraint searches need fewer runs than the static cells' do.
+The pair's Liberty added 270 s to the characteriser on two cores: its CLK rise and fall share a process for each vector, and each point of a falling-input search after the first starts from a prediction out of the points before, whose window of 0.4 ns takes 7 halvings to reach 4 ps, where the whole range of 7 or 10 ns takes 11 or 12 (`doc/characterisation.md`). The keyed match block is still to come. The machine description `chip` ("Known to work") puts a small block through OpenROAD-flow-scripts at 1 to 3 minutes on 8 cores and two to three times as long on 2; with its simulations and timing, 300 to 600 s.
 
 ## Cells
 

@@ -59,7 +59,7 @@ The first search point of a setup or hold bisects from -4 ns to 3 ns (setup) or 
 
 ## Processes
 
-Each table, each setup, hold or pulse search, the input capacitances of a cell and its leakage states take one ngspice process each, and a domino cell's CLK rise and fall for one vector share one: 24 a corner for the static cells, 9 for pavise_camo_and2_1 and 11 for pavise_camo_or2_1, 44 a corner and 132 in all, on one pool of as many workers as `nproc` counts cores. `make speed-characterise` runs the same into `build/speed-characterise/` and prints the process count of each corner, the time after the start at which its last process finished, and the whole wall time. In the two-core CI run at 107457b (README, "CI time") the characteriser took 369 s: tt was done at 131 s, ss at 243 s and ff at 369 s.
+Each table, each setup, hold or pulse search, the input capacitances of a cell and its leakage states take one ngspice process each, and a domino cell's CLK rise and fall for one vector share one: 24 a corner for the static cells, 9 for pavise_camo_and2_1 and 11 for pavise_camo_or2_1, 44 a corner and 132 in all, on one pool of as many workers as `nproc` counts cores. `make speed-characterise` runs the same into `build/speed-characterise/` and prints the process count of each corner, the time after the start at which its last process finished, and the whole wall time. In the two-core CI run at 6a586a4 (README, "CI time") the characteriser took 632 s: tt was done at 209 s, ss at 412 s and ff at 632 s.
 
 ## Results
 
