@@ -3,10 +3,10 @@ PYTHON_EXE ?= /opt/eda/bin/python
 JOBS ?= $(shell nproc)
 export PDK_ROOT
 
-# debian packages that make setup installs; the kit, magic, netgen, klayout, ngspice, openroad,
-# python 3.11 (PYTHON_EXE) and signoff come with the machine
+# debian packages that make setup installs; the kit, magic, netgen, klayout, ngspice, openroad, sta,
+# yosys, icarus, python 3.11 (PYTHON_EXE) and signoff come with the machine
 DEBIAN_PACKAGES = cmake g++ make gawk libtomlplusplus-dev catch2
-MACHINE_TOOLS = magic netgen klayout ngspice openroad signoff
+MACHINE_TOOLS = magic netgen klayout ngspice openroad sta yosys iverilog vvp signoff
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PAVISE = build/generator/pavise
@@ -31,6 +31,7 @@ LIBERTY = build/lib/.stamp
 
 define build
 	$(call stage,views,$(MAKE) --no-print-directory -j $(JOBS) views && $(MAKE) --no-print-directory view-tests personality extract)
+	$(call stage,block,$(MAKE) --no-print-directory block-sta)
 	$(call stage,characterise,$(MAKE) --no-print-directory liberty)
 	$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 	$(MAKE) --no-print-directory area
@@ -159,6 +160,7 @@ area:
 unit: $(PAVISE)
 	ctest --test-dir build/generator --output-on-failure -j $(JOBS)
 	$(PYTHON_EXE) -m tests.stages unit
+	$(MAKE) --no-print-directory cell-sim block-sim
 
 test: setup
 	$(call stage,unit,$(MAKE) --no-print-directory unit)
@@ -176,3 +178,5 @@ sizing:
 
 clean:
 	rm -rf build
+
+include block/block.mk block/sim.mk block/sta.mk

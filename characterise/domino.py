@@ -224,7 +224,7 @@ def constraint_deck(cell, pin, side, kind, corner, netlist, slews, pdk):
              f"v{pin.lower()} {pin} 0 pwl(0 {vdd} 1 {vdd})"]
     lines += [level(name, side, vdd) for name in others]
     lines += [instance(cell), f"cload Y 0 {load}e-12", ".control", "set num_threads=1",
-              f"let tenth = {vdd / 10}", f"let ninetieth = {vdd * 0.9}",
+              f"let tenth = {vdd / 10}", f"let nine_tenths = {vdd * 0.9}",
               "let lower = 0", "let upper = 0", "let lower_known = 0", "let upper_known = 0",
               "let count = 0", "let verdict = 0"]
     for i, clock_slew in enumerate(slews):
@@ -271,7 +271,7 @@ def constraint_deck(cell, pin, side, kind, corner, netlist, slews, pdk):
                 f"  meas tran peak max v(Y) from=0 to={stop}e-9",
                 "  let verdict = 0",
                 # setup: the cell reads the low input, so Y stays low; hold: it reads the high one, so Y rises
-                f"  if peak {'lt tenth' if kind == 'setup' else 'gt ninetieth'}",
+                f"  if peak {'lt tenth' if kind == 'setup' else 'gt nine_tenths'}",
                 "    let verdict = 1",
                 "  end",
                 f"  if upper - lower gt {RESOLUTION_NS}",

@@ -111,6 +111,9 @@ The inverter, latch and clock gate are at most 17 sites wide, so they fit in eve
 | `make release-check` | runs `make personality`, `make window` and `signoff run signoff/pavise.toml --release` |
 | `make area` | prints each cell's area and width in sites beside its kit counterpart, from the last signoff run and the kit's Liberty (its LEF for the tap and filler) |
 | `make sizing` | reruns the logic and supply current table of the camouflaged pair at five corners (`study/window/sizing.py`) |
+| `make block-sim` | runs every key of the keyed match block (`block/keyed_match.v`) against its reference model (`block/reference.v`) in Icarus Verilog, with the models' specify path delays, and prints the count of keys that passed and failed and the number of distinct functions of a, b, c and d; it fails unless every key passes (`doc/block.md`) |
+| `make cell-sim` | runs the domino cells' models in Icarus Verilog through precharge, evaluate, a rising input and a falling input in evaluate, prints a line for each case, and fails on any case, such as a Y that is not X from a falling input until CLK falls |
+| `make block-sta` | times the block's two races with OpenSTA at the three Liberty corners, prints the slack and worst path of each, and fails on a slack that is not positive or a race that STA does not time |
 | `$PYTHON_EXE -m study.window.candidates NAME` | runs the window bench on the schematic of a comparator candidate of the window study (`doc/window.md`) |
 
 ## Repository
@@ -123,14 +126,15 @@ The inverter, latch and clock gate are at most 17 sites wide, so they fit in eve
 | `views/` | Magic and Python scripts that write GDS, LEF, the site LEF and the track file |
 | `characterise/` | the characteriser |
 | `benches/` | SPICE testbenches of the specification's rows, run by signoff and by the project's checks |
-| `checks/` | pass or fail checks of the project's own (`make window`, `make personality`) |
+| `checks/` | pass or fail checks of the project's own (`make window`, `make personality`, `make block-sim`, `make cell-sim`, `make block-sta`) |
+| `block/` | the keyed match block: its structural Verilog, reference model, testbenches, timing constraints and script, flow configuration and make fragments |
 | `reports/` | reports that judge nothing (`make area`, `make router`, the kit comparison of `make lib`) |
 | `study/window/` | the window study's scripts (`doc/window.md`) |
 | `pavise/` | the configuration reader and the kit's model lines, which every script shares |
 | `lef/`, `lib/` | committed LEF and Liberty |
 | `signoff/` | signoff's configuration, the locked limits and the pending list |
 | `tests/` | the Python tests and their stage runner, inputs written here in `tests/cases/` and deliberate test patches in `tests/faults/` |
-| `doc/` | the cells, characterisation, generator and window study documents, the kit comparison and the design review table |
+| `doc/` | the cells, characterisation, generator, block and window study documents, the kit comparison and the design review table |
 
 ## Packages
 
@@ -141,6 +145,7 @@ The inverter, latch and clock gate are at most 17 sites wide, so they fit in eve
 | catch2 | Debian | the generator's unit tests |
 | Python 3.11 with KLayout's module (PYTHON_EXE) | the machine | every Python script and test |
 | Magic, Netgen, KLayout, ngspice, OpenROAD | the machine | GDS and LEF, extraction, the views' tests, simulation, the track test |
+| Icarus Verilog 13, Yosys, OpenSTA | the machine | the block's simulations, its flattened netlist and its static timing |
 | sky130A (sky130_fd_pr) | the machine, in PDK_ROOT | devices, models and rules |
 | signoff | the machine | sign-off |
 
