@@ -179,4 +179,4 @@ sizing:
 clean:
 	rm -rf build
 
-include block/block.mk block/sim.mk block/sta.mk
+include block/block.mk block/sim.mk block/sta.mk block/flow.mk

@@ -1,0 +1,3 @@
+# wire resistance and capacitance from the kit's technology LEF
+set_wire_rc -signal -layer met2
+set_wire_rc -clock -layer met2

@@ -74,6 +74,8 @@ The template (`tech/template.toml`) fixes the row height and its horizontal trac
 
 A block flow reads the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), `lef/pavise_site.lef` and the cells' LEF in `lef/`. Its timing comes from `lib/pavise__tt_025C_1v80.lib`, `lib/pavise__ss_100C_1v60.lib` and `lib/pavise__ff_n40C_1v95.lib`, which hold every logic cell. The camouflaged pair's arcs and leakage states carry their input vector as `when`, and its inputs have setup and hold against CLK rising for a falling input only. Rows are made of pavise_site, 0.46 um by 5.10 um, with every other row flipped.
 
+The keyed match block (`doc/block.md`) is the library's first user, with its own flow configuration and platform in `block/`.
+
 The routing tracks are those of the kit's hd platform. `tech/pavise_tracks.tcl` holds them as `make_tracks` commands, and an OpenROAD-flow-scripts design points `MAKE_TRACKS` at it. It is generated from `tech/template.toml` and the kit's technology LEF, and the generator stops when the kit's li1, met1 and met2 tracks leave the template's grid.
 
 | layer | x offset, pitch (um) | y offset, pitch (um) | fixed by |
@@ -113,6 +115,7 @@ The inverter, latch and clock gate are at most 17 sites wide, so they fit in eve
 | `make sizing` | reruns the logic and supply current table of the camouflaged pair at five corners (`study/window/sizing.py`) |
 | `make block-sim` | runs every key of the keyed match block (`block/keyed_match.v`) against its reference model (`block/reference.v`) in Icarus Verilog, with the models' specify path delays, and prints the count of keys that passed and failed and the number of distinct functions of a, b, c and d; it fails unless every key passes (`doc/block.md`) |
 | `make cell-sim` | runs the domino cells' models in Icarus Verilog through precharge, evaluate, a rising input and a falling input in evaluate, prints a line for each case, and fails on any case, such as a Y that is not X from a falling input until CLK falls |
+| `make block-flow` | places and routes the keyed match block with OpenROAD-flow-scripts on a platform made in `build/platform/`, checks that the routed netlist is the flattened one (`checks/block_netlist.py`), and writes `build/block/6_final.odb` and `build/block/6_final.gds` for signoff's routed check; it stops in global routing today (`doc/block.md`) |
 | `make block-sta` | times the block's two races with OpenSTA at the three Liberty corners, prints the slack and worst path of each, and fails on a slack that is not positive or a race that STA does not time |
 | `$PYTHON_EXE -m study.window.candidates NAME` | runs the window bench on the schematic of a comparator candidate of the window study (`doc/window.md`) |
 

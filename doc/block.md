@@ -47,3 +47,21 @@ The input race takes each data input as late as its latch admits, at the latch's
 | ff_n40C_1v95 | 0.1101 | 0.2464 |
 
 The worst input path runs from clk through the clock inverter, latch_d and complement_d to gate 3's B; the worst output path from clk through the clock gate and gate 8 to the output latch's D. An earlier run of the same day, with the input latches on the inverted gated clock, failed the input race by 0.16 ns to 0.33 ns.
+
+## Place and route
+
+`make block-flow` runs OpenROAD-flow-scripts (`$FLOW_HOME`) with the design configuration `block/config.mk`. The platform, pavise, is made in `build/platform/` from `block/platform/`, the LEF in `lef/`, `lib/pavise__tt_025C_1v80.lib`, the GDS in `build/gds/`, `tech/pavise_tracks.tcl`, and the kit's technology LEF, KLayout technology and layer map. The flattened netlist stands in for synthesis. The library has no buffer, so tie insertion, buffering, resizing and clock tree synthesis are off: the flow hands the placed design on through those two steps unchanged. After routing, `checks/block_netlist.py` fails the flow unless the routed netlist has the ports, instances, masters and nets of the flattened one. The detailed router's seed is fixed.
+
+| quantity | value |
+|---|---|
+| die | 84.64 um by 40.80 um |
+| core | six rows of 160 pavise_site, 73.60 um by 30.60 um, origin at (5.52, 5.10) um |
+| taps | pavise_tap_1 every 14.72 um, so each of the four rows between the first and last holds two camouflaged cells |
+| filler | pavise_fill_1 in every gap |
+| supply | met1 rails on the rows, joined by met4 straps 1.6 um wide at a pitch of 27.6 um, which carry VPWR and VGND |
+| signal pins | met2 and met3 |
+| signal routing | met1 to met4 |
+
+The flow stops in global routing today. The li1 pins of pavise_latch_high_1 D and pavise_clock_gate_4 GATE lie under met1 wires of other nets 0.32 um apart, and an mcon's met1 landing needs 0.51 um, so the router finds no access point for them in any orientation or offset. The generator must keep a met1 landing free over each input pin. The LEF pins of the camouflaged pair also hold every li1 and met1 shape of their nets, and OpenROAD's pin access took 476 s for one such cell. With the met1 of the signal pins written as obstruction instead, it took 19.5 s.
+
+A scratch run of 2026-12-21, not kept in the project, left those two pins open in a copy of the netlist and wrote the pair's pins on li1 only. It placed 18 logic cells, 16 taps and 335 fillers, at 65.1% utilisation with the taps, routed with no violation in 2 min 10 s on two cores, and passed signoff's routed check, 10 of 10 items: every row cell used as drawn, LVS of 558 devices, and Magic's and KLayout's DRC clean.
