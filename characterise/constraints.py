@@ -284,7 +284,12 @@ def leakage_deck(cell, corner, netlist, pdk):
 
 
 def characterise_leakage(cell, corner, netlist, folder, pdk):
-    output = run(leakage_deck(cell, corner, netlist, pdk), folder, "leakage")
+    return leakage_powers(cell, leakage_deck(cell, corner, netlist, pdk), folder)
+
+
+def leakage_powers(cell, deck, folder):
+    """The supply power of each of the cell's leakage states, in nW, from a deck that echoes them."""
+    output = run(deck, folder, "leakage")
     path = Path(folder) / "leakage.sp"
     points = records(output, path, "leakage", ("state", "power"))
     if len(points) != len(cell["leakage"]):

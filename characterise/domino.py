@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from characterise.constraints import EDGE_NS
+from characterise.constraints import EDGE_NS, leakage_powers
 from characterise.simulate import RAMP, SLEW_HIGH, SLEW_LOW, SimulationError, header, records, run
 from characterise.tables import instance
 
@@ -368,9 +368,4 @@ def leakage_deck(cell, corner, netlist, pdk):
 
 
 def characterise_leakage(cell, corner, netlist, folder, pdk):
-    output = run(leakage_deck(cell, corner, netlist, pdk), folder, "leakage")
-    path = Path(folder) / "leakage.sp"
-    points = records(output, path, "leakage", ("state", "power"))
-    if len(points) != len(cell["leakage"]):
-        raise SimulationError(f"{path}: {len(points)} of {len(cell['leakage'])} leakage states")
-    return [point["power"] for point in points]
+    return leakage_powers(cell, leakage_deck(cell, corner, netlist, pdk), folder)

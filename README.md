@@ -8,8 +8,8 @@ On a fresh machine two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make` | installs the missing Debian packages (`make setup`), builds the generator, draws every cell, writes GDS, LEF, the track file and the extracted netlists, characterises the static cells, and runs `signoff run signoff/pavise.toml` |
-| `make test` | `make setup`, the generator's unit tests and the Python tests, then the rest of `make` |
+| `make` | installs the missing Debian packages (`make setup`), builds the generator, draws every cell, writes GDS, LEF, the track file and the extracted netlists, times the keyed match block (`make block-sta`), characterises every logic cell, and runs `signoff run signoff/pavise.toml` |
+| `make test` | `make setup`, the generator's unit tests, the Python tests, `make cell-sim` and `make block-sim`, then the rest of `make` |
 
 `make setup` asks `dpkg` for each Debian package in the table below and runs `apt-get install` for those it does not find. That step needs root. When every package is present it installs nothing and needs no privilege. It also stops when a tool that comes with the machine is not on PATH. The package list is `DEBIAN_PACKAGES` in the Makefile.
 
@@ -54,7 +54,7 @@ The spec check runs the same decks at 107457b and 6a586a4, so its figure varies 
 - The window bench's searches after the first start at the least margin so far (`doc/window.md`).
 - The test modules of a stage run at once, and no stage runs more jobs than there are cores.
 
-The pair's Liberty added 270 s to the characteriser on two cores: its CLK rise and fall share a process for each vector, and each point of a falling-input search after the first starts from a prediction out of the points before, whose window of 0.4 ns takes 7 halvings to reach 4 ps, where the whole range of 7 or 10 ns takes 11 or 12 (`doc/characterisation.md`). The keyed match block is still to come. The machine description `chip` ("Known to work") puts a small block through OpenROAD-flow-scripts at 1 to 3 minutes on 8 cores and two to three times as long on 2; with its simulations and timing, 300 to 600 s.
+The pair's Liberty added 270 s to the characteriser on two cores: its CLK rise and fall share a process for each vector, and each point of a falling-input search after the first starts from a prediction out of the points before, whose window of 0.4 ns takes 7 halvings to reach 4 ps, where the whole range of 7 or 10 ns takes 11 or 12 (`doc/characterisation.md`). From c9b846a on, a stage block runs `make block-sta` after the views, in under 2 s, and the unit stage runs `make cell-sim` and `make block-sim` in about 5 s more. The block's place and route is not in CI yet (`doc/block.md`, "Place and route"). Its scratch run took 2 min 10 s on two cores.
 
 ## Cells
 
