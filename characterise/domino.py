@@ -12,8 +12,8 @@ SETTLE_NS = 6.0
 # a rise's energy covers the 10 ns before
 EVALUATE_FROM_NS = 10.0
 EVALUATE_TO_NS = 50.0
-# constraints: offsets of the fall from CLK's midpoint, earlier for setup and later for hold; a
-# window around the point before, resolution and a cap on runs for each point; Y is watched this
+# constraints: offsets of the fall from CLK's midpoint, earlier for setup and later for hold; half the
+# window around each point's prediction, resolution and a cap on runs for each point; Y is watched this
 # long after CLK
 RANGES_NS = {"setup": (-4.0, 3.0), "hold": (-2.0, 8.0)}
 WINDOW_NS = 0.2
