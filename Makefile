@@ -31,7 +31,7 @@ LIBERTY = build/lib/.stamp
 
 define build
 	$(call stage,views,$(MAKE) --no-print-directory -j $(JOBS) views && $(MAKE) --no-print-directory view-tests personality extract)
-	$(call stage,block,$(MAKE) --no-print-directory block-sta)
+	$(call stage,block,$(MAKE) --no-print-directory block-sta block-flow block-sta-routed)
 	$(call stage,characterise,$(MAKE) --no-print-directory liberty)
 	$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 	$(MAKE) --no-print-directory area
@@ -85,7 +85,7 @@ views: $(GDS) $(LEF) $(TRACKS)
 build/gds/%.gds: build/mag/.stamp views/gds.tcl views/common.tcl
 	CELL=$* MAG_DIR=build/mag OUT=$@ $(MAGIC) views/gds.tcl </dev/null >build/gds-$*.out 2>&1 || { cat build/gds-$*.out; exit 1; }
 
-build/lef/%.lef: build/mag/.stamp views/lef.tcl views/common.tcl
+build/lef/%.lef: build/mag/.stamp views/lef.tcl views/common.tcl views/pins.tcl
 	CELL=$* MAG_DIR=build/mag OUT=$@ $(MAGIC) views/lef.tcl </dev/null >build/lef-$*.out 2>&1 || { cat build/lef-$*.out; exit 1; }
 
 build/lef/pavise_site.lef: views/site_lef.py $(TEMPLATE)

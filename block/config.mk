@@ -25,7 +25,7 @@ export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 # place and route
 export PLACE_DENSITY = 0.7
 
-# the detailed router takes the access points that global routing found, since working them out
-# again for the camouflaged cells costs as long as the rest of the flow
+# the detailed router takes the access points that global routing found, rather than spend about
+# 80 cpu seconds working them out again
 export DETAILED_ROUTE_ARGS = -or_seed 1 -no_pin_access -droute_end_iter 64 -verbose 1
 export USE_FILL = 0

@@ -78,4 +78,8 @@ set_input_delay -max [expr {1.5 * $period}] -clock clk $data_ports
 race input setup -through $input_latch_outputs -fall_to $domino_inputs
 race input hold -through $input_latch_outputs -fall_to $domino_inputs
 race output hold -fall_to $output_latch_inputs
+if {$spef ne ""} {
+    puts "section parasitics"
+    report_parasitic_annotation
+}
 puts "section end"

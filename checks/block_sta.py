@@ -19,6 +19,7 @@ RACES = {
     "output": ("output latch closes before a domino output falls, by the output latch's hold", ("hold",)),
 }
 
+ANNOTATION = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 SECTION = re.compile(r"^section (\S+)(?: (\S+))?$")
 HEADER = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (\S.*)$")
 COLUMNS = re.compile(r"^\s*(?:Cap\s+)?(?:Slew\s+)?Delay\s+Time\s+Description$")
@@ -135,9 +136,30 @@ def timed_path(race, check, lines):
     return TimedPath(race, check, slack, headers["Startpoint"], headers["Endpoint"], pins)
 
 
-def parse(text):
-    """The worst path of each race in one corner's report."""
+def annotation(lines):
+    """Fails unless every driver of the netlist has its parasitics from the SPEF."""
+    counts = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        match = ANNOTATION.match(line.strip())
+        if not match or match.group(2) in counts:
+            raise ReportError(f"parasitics: unparsed line {line.strip()!r}")
+        counts[match.group(2)] = int(match.group(1))
+    for kind in ("unannotated", "partially unannotated"):
+        if kind not in counts:
+            raise ReportError(f"parasitics: no count of {kind} drivers")
+        if counts[kind]:
+            raise ReportError(f"parasitics: {counts[kind]} {kind} drivers, so the SPEF does not cover the netlist")
+
+
+def parse(text, spef=False):
+    """The worst path of each race in one corner's report; with a SPEF, its annotation is checked too."""
     found = sections(text)
+    if spef:
+        if ("parasitics", None) not in found:
+            raise ReportError("no section parasitics, so the SPEF's annotation is not checked")
+        annotation(found.pop(("parasitics", None)))
     expected = {(race, check) for race, (_, checks) in RACES.items() for check in checks}
     unknown = sorted(set(found) - expected)
     if unknown:
@@ -211,7 +233,7 @@ def main(argv=None):
             if status != 0:
                 last = text.strip().splitlines()[-1] if text.strip() else "no output"
                 raise ReportError(f"sta exited {status}: {last}")
-            worst = parse(text)
+            worst = parse(text, spef=arguments.spef is not None)
         except ReportError as error:
             errors.append(f"{corner}: {error} ({log})")
             continue

@@ -40,7 +40,7 @@ The severities are these.
      - An OR gate whose X sits just above its switching point passes the margin while Y rises hundreds of nanoseconds late, and three domino levels do not fit one evaluate.
      - blocks the block
      - The block clock is 1 MHz to 10 MHz, a chain holds at most four domino stages, and each stage has 12 ns from the later of CLK and its last input to Y, held by the stage delay rows.
-     - Row stage_delay2 runs in signoff (``benches/window.sp``) and holds at 1.1 to 5.4 ns over the 18 points (``doc/window.md``, signoff run of 2026-12-20). The keyed match block chains four domino stages in one evaluate of its 10 MHz clock, and ``make block-sim`` passes every key with the models' path delays from the Liberty (``doc/block.md``).
+     - Row stage_delay2 runs in signoff (``benches/window.sp``) and holds at 1.1 to 5.4 ns over the 18 points (``doc/window.md``, signoff run of 2026-12-20). The keyed match block chains four domino stages in one evaluate of its 10 MHz clock, and ``make block-sim`` passes every key with the models' path delays from the Liberty (``doc/block.md``). ``make block-flow`` places and routes the block in CI, and signoff's routed check passes on it (``doc/block.md``, "Place and route").
    * - R3
      - A gate centred at ss and ff passes CI, while its OR margin at fs and its AND margin at sf are over 100 mV worse.
      - hides a fault
@@ -55,7 +55,7 @@ The severities are these.
      - An input latch on the inverted gated clock is still open when the domino starts to evaluate, so a falling input leaves Y wrongly high, and rise-only arcs never time it.
      - blocks function
      - Each domino input has setup and hold against the rising CLK for a falling input, and the block's STA times both latch races at the three Liberty corners.
-     - The Liberty gives each input of the pair a setup and a hold against CLK rising for a falling input at the three corners, and the specify blocks carry them (``doc/characterisation.md``, "Domino cells"). signoff does not simulate them, since the precharge condition lets no input fall in evaluate, so the FallingInput cases of ``tests/test_domino.py`` run a setup of the OR cell and a hold of the AND cell, each against single runs 15 ps to either side. ``make block-sta`` times both races at the three corners (``doc/block.md``, "Static timing"). With the input latches on the inverted gated clock, as this finding describes, the input race failed by 0.16 to 0.33 ns, so they take the inverted block clock, and both races pass.
+     - The Liberty gives each input of the pair a setup and a hold against CLK rising for a falling input at the three corners, and the specify blocks carry them (``doc/characterisation.md``, "Domino cells"). signoff does not simulate them, since the precharge condition lets no input fall in evaluate, so the FallingInput cases of ``tests/test_domino.py`` run a setup of the OR cell and a hold of the AND cell, each against single runs 15 ps to either side. ``make block-sta`` times both races at the three corners, and ``make block-sta-routed`` again with the routed wires' SPEF (``doc/block.md``, "Static timing"). With the input latches on the inverted gated clock, as this finding describes, the input race failed by 0.16 to 0.33 ns, so they take the inverted block clock, and both races pass.
    * - R6
      - With rip-up off, ``make router`` only prints a lower completion, and with a Verilog model that keeps Y on a falling input the block simulation still passes every key.
      - hides a fault

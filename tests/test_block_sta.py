@@ -10,7 +10,8 @@ from pathlib import Path
 from checks import block_sta
 
 ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "block" / "race.v"
+CASES = ROOT / "tests" / "cases" / "block"
+CASE = CASES / "race.v"
 TT = ROOT / "lib" / "pavise__tt_025C_1v80.lib"
 PERIOD = 100.0
 INPUT_SLEW = 0.15
@@ -212,6 +213,38 @@ class Checker(unittest.TestCase):
         status, printed = self.check(self.report, status=1)
         self.assertEqual(status, 1, printed)
         self.assertIn("sta exited 1", printed)
+
+
+class Parasitics(unittest.TestCase):
+    """The SPEF's annotation, when the block is timed with its extracted wires."""
+
+    def timed(self, spef):
+        status, text = block_sta.run_sta(block_sta.STA, [TT], CASE, CASES / spef, ROOT / "block" / "block.sdc",
+                                         "race")
+        self.assertEqual(status, 0, text[-2000:])
+        return text
+
+    def test_every_net_in_the_spef_passes(self):
+        worst = block_sta.parse(self.timed("race.spef"), spef=True)
+        self.assertEqual(sorted(worst), ["input", "output"])
+
+    def test_net_left_out_of_the_spef_fails(self):
+        with self.assertRaisesRegex(block_sta.ReportError, "1 unannotated drivers"):
+            block_sta.parse(self.timed("race_partial.spef"), spef=True)
+
+    def test_partly_annotated_driver_fails(self):
+        text = self.timed("race.spef").replace("Found 0 partially", "Found 2 partially")
+        with self.assertRaisesRegex(block_sta.ReportError, "2 partially unannotated drivers"):
+            block_sta.parse(text, spef=True)
+
+    def test_garbled_count_fails(self):
+        text = self.timed("race.spef").replace("Found 0 unannotated", "Found no unannotated")
+        with self.assertRaisesRegex(block_sta.ReportError, "parasitics: unparsed line"):
+            block_sta.parse(text, spef=True)
+
+    def test_report_without_the_section_fails(self):
+        with self.assertRaisesRegex(block_sta.ReportError, "no section parasitics"):
+            block_sta.parse(run_case(), spef=True)
 
 
 GATE, INVERTER, LATCH, DOMINO = "pavise_clock_gate_4", "pavise_inv_8", "pavise_latch_high_1", "pavise_camo_and2_1"

@@ -1,5 +1,6 @@
 set script_name [file tail [info script]]
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] pins.tcl]
 
 run {
     set cell [load_cell]
@@ -19,6 +20,7 @@ run {
     if {![string match "*MACRO $cell\n*" $body]} {
         fail "magic wrote no LEF macro for $cell"
     }
+    set body [obstruct_signal_metal $body]
 
     set written [file join $scratch final.lef]
     set stream [open $written w]

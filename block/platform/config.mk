@@ -24,6 +24,9 @@ export IO_PLACER_V ?= met2
 export MIN_ROUTING_LAYER ?= met1
 export MAX_ROUTING_LAYER ?= met4
 
+# extraction of the routed wires; the cells' own parasitics are in their Liberty
+export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
+
 # stream out
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sky130A.lyt
 export GDS_LAYER_MAP = $(PLATFORM_DIR)/sky130A.map

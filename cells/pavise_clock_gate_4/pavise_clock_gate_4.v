@@ -26,8 +26,8 @@ module pavise_clock_gate_4 (
     // specify block written by make liberty from the tt tables
     specify
         (CLK => GCLK) = (0.203, 0.229);
-        $setuphold(posedge CLK, posedge GATE, 0.262, -0.105);
-        $setuphold(posedge CLK, negedge GATE, 0.310, -0.308);
+        $setuphold(posedge CLK, posedge GATE, 0.266, -0.112);
+        $setuphold(posedge CLK, negedge GATE, 0.316, -0.315);
         $width(posedge CLK, 0.185);
     endspecify
 

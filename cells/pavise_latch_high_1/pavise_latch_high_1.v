@@ -20,11 +20,11 @@ module pavise_latch_high_1 (
 
     // specify block written by make liberty from the tt tables
     specify
-        (D => Q) = (0.220, 0.374);
-        (posedge GATE => (Q +: D)) = (0.210, 0.318);
-        $setuphold(negedge GATE, posedge D, 0.209, -0.167);
-        $setuphold(negedge GATE, negedge D, 0.289, -0.201);
-        $width(posedge GATE, 0.201);
+        (D => Q) = (0.225, 0.385);
+        (posedge GATE => (Q +: D)) = (0.210, 0.320);
+        $setuphold(negedge GATE, posedge D, 0.213, -0.170);
+        $setuphold(negedge GATE, negedge D, 0.307, -0.217);
+        $width(posedge GATE, 0.209);
     endspecify
 
 endmodule

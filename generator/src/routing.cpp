@@ -4,6 +4,7 @@
 #include <functional>
 #include <tuple>
 #include <map>
+#include <optional>
 #include <set>
 
 #include "errors.hpp"
@@ -180,9 +181,108 @@ void reserve_access(const Cell& cell, Grid& grid) {
     }
 }
 
+std::vector<int> signal_nets(const Cell& cell) {
+    std::vector<int> nets;
+    for (const Port& port : cell.stick->ports) {
+        if (port.direction == "input" || port.direction == "output") nets.push_back(cell.find_net(port.name));
+    }
+    return nets;
+}
+
+std::vector<Node> net_nodes(const Cell& cell, const Grid& grid, int net) {
+    std::set<int> terminals;
+    for (const Conductor& conductor : cell.conductors) {
+        if (conductor.net == net && conductor.terminal >= 0 && conductor.layer == li1) terminals.insert(conductor.terminal);
+    }
+    std::vector<Node> nodes;
+    for (int terminal : terminals) {
+        for (const Node& node : terminal_nodes(cell, grid, terminal, li1)) nodes.push_back(node);
+    }
+    return nodes;
+}
+
+std::tuple<int, int> landing_rank(const Grid& grid, const Node& node) {
+    return std::make_tuple(std::abs(node.y - grid.rows() / 2), node.x);
+}
+
+// the block's router drops a via onto each signal pin, and the lef writes the cell's met1 as obstruction,
+// so a landing keeps its met1 and via, and the vias above and below it, free of the cell's own wires;
+// a via beside it is given up unless reserve_access kept it with its met1. each net takes the first of
+// its candidates that is still open
+void reserve_landings(const Cell& cell, Grid& grid, const std::map<int, std::vector<Node>>& wanted,
+                      std::map<int, Node>& landings) {
+    for (const auto& [net, candidates] : wanted) {
+        auto open = [&, net = net](const Node& node) {
+            if (grid.node_owner(Node{met1, node.x, node.y}) != free_site) return false;
+            int via = grid.via_owner(node.x, node.y);
+            if (via != free_site && via != net) return false;
+            for (int y : {node.y - 1, node.y + 1}) {
+                if (y >= 0 && y < grid.rows() && grid.node_owner(Node{met1, node.x, y}) >= 0 &&
+                    grid.via_owner(node.x, y) >= 0) {
+                    return false;
+                }
+            }
+            return true;
+        };
+        auto best = std::find_if(candidates.begin(), candidates.end(), open);
+        if (best == candidates.end()) {
+            throw LayoutError("port " + cell.nets[net] + " has no li1 node with a free met1 landing above it");
+        }
+        grid.set_node_owner(Node{met1, best->x, best->y}, blocked_site);
+        grid.set_via_owner(best->x, best->y, blocked_site);
+        for (int y : {best->y - 1, best->y + 1}) {
+            if (y >= 0 && y < grid.rows()) grid.set_via_owner(best->x, y, blocked_site);
+        }
+        landings[net] = *best;
+    }
+}
+
+// the met1 nodes and vias of a routing, by column and row
+struct Drawn {
+    explicit Drawn(const RouteResult& result) {
+        for (const RoutedNet& routed : result.nets) {
+            for (const Segment& segment : routed.segments) {
+                for (const Node& node : {segment.from, segment.to}) {
+                    if (node.layer == met1) metal.insert({node.x, node.y});
+                }
+                if (segment.from.layer != segment.to.layer) vias.insert({segment.from.x, segment.from.y});
+            }
+        }
+    }
+
+    // met1 and vias of the routing where a landing on the node must have none
+    int clashes(const Node& node) const {
+        return static_cast<int>(metal.count({node.x, node.y}) + vias.count({node.x, node.y - 1}) +
+                                vias.count({node.x, node.y + 1}));
+    }
+
+    std::set<std::pair<int, int>> metal;
+    std::set<std::pair<int, int>> vias;
+};
+
+// a net's nodes for a landing kept before routing, fewest clashes with the routing first
+std::vector<Node> landing_candidates(const Cell& cell, const Grid& grid, const Drawn& drawn, int net) {
+    std::vector<Node> nodes = net_nodes(cell, grid, net);
+    std::stable_sort(nodes.begin(), nodes.end(), [&](const Node& a, const Node& b) {
+        return std::make_tuple(drawn.clashes(a), landing_rank(grid, a)) <
+               std::make_tuple(drawn.clashes(b), landing_rank(grid, b));
+    });
+    return nodes;
+}
+
+// a landing left free by the wires as routed
+std::optional<Node> routed_landing(const Cell& cell, const Grid& grid, const Drawn& drawn, int net) {
+    std::optional<Node> best;
+    for (const Node& node : net_nodes(cell, grid, net)) {
+        bool open = drawn.clashes(node) == 0 && grid.via_owner(node.x, node.y) != blocked_site;
+        if (open && (!best || landing_rank(grid, node) < landing_rank(grid, *best))) best = node;
+    }
+    return best;
+}
+
 }  // namespace
 
-Grid build_grid(const Cell& cell) {
+Grid build_grid(const Cell& cell, const std::map<int, std::vector<Node>>& wanted, std::map<int, Node>& landings) {
     const Template& tech = *cell.tech;
     Grid grid(cell.sites, tech.tracks);
     for (int layer : {li1, met1}) {
@@ -213,6 +313,7 @@ Grid build_grid(const Cell& cell) {
         }
     }
     reserve_access(cell, grid);
+    reserve_landings(cell, grid, wanted, landings);
     return grid;
 }
 
@@ -252,17 +353,46 @@ std::vector<NetRequest> build_requests(const Cell& cell, const Grid& grid) {
 
 void route_cell(Cell& cell) {
     const Template& tech = *cell.tech;
-    Grid grid = build_grid(cell);
-    std::vector<NetRequest> requests = build_requests(cell, grid);
-    RouteResult result = route(grid, requests, tech.router);
-    if (!result.complete) {
-        std::string names;
-        for (const std::string& name : result.unrouted) names += (names.empty() ? "" : ", ") + name;
-        throw LayoutError("unroutable net" + std::string(result.unrouted.size() > 1 ? "s " : " ") + names);
+    // a net that a routing leaves without a landing gets one kept before the next routing; when that
+    // routing fails, the net last given one moves to its next candidate
+    std::map<int, std::vector<Node>> wanted;
+    std::map<int, Node> landings;
+    RouteResult result;
+    int last = -1;
+    while (true) {
+        landings.clear();
+        Grid grid = build_grid(cell, wanted, landings);
+        std::vector<NetRequest> requests = build_requests(cell, grid);
+        result = route(grid, requests, tech.router);
+        if (!result.complete) {
+            std::vector<Node>* candidates = last < 0 ? nullptr : &wanted[last];
+            if (candidates) {
+                candidates->erase(candidates->begin(),
+                                  std::find(candidates->begin(), candidates->end(), landings[last]) + 1);
+            }
+            if (candidates && !candidates->empty()) continue;
+            std::string names;
+            for (const std::string& name : result.unrouted) names += (names.empty() ? "" : ", ") + name;
+            throw LayoutError("unroutable net" + std::string(result.unrouted.size() > 1 ? "s " : " ") + names);
+        }
+        Drawn drawn(result);
+        std::vector<int> missing;
+        for (int net : signal_nets(cell)) {
+            if (landings.count(net)) continue;
+            std::optional<Node> landing = routed_landing(cell, grid, drawn, net);
+            if (landing) {
+                landings[net] = *landing;
+            } else {
+                missing.push_back(net);
+            }
+        }
+        if (missing.empty()) break;
+        for (int net : missing) {
+            wanted[net] = landing_candidates(cell, grid, drawn, net);
+            last = net;
+        }
     }
 
-    std::set<std::pair<int, int>> metal_used;
-    std::map<int, std::set<std::pair<int, int>>> local_nodes;
     for (const RoutedNet& net : result.nets) {
         for (const Segment& segment : net.segments) {
             if (segment.from.layer != segment.to.layer) {
@@ -272,31 +402,17 @@ void route_cell(Cell& cell) {
                 cell.shapes.push_back({"metal1", via_pad(tech, x, y)});
                 cell.shapes.push_back({"locali", envelope(tech, Node{li1, x, y})});
                 cell.mcons.push_back(via_cut(tech, x, y));
-                metal_used.insert({x, y});
-                local_nodes[net.id].insert({x, y});
                 continue;
             }
             Rect wire = hull(envelope(tech, segment.from), envelope(tech, segment.to));
             cell.shapes.push_back({segment.from.layer == li1 ? "locali" : "metal1", wire});
             cell.conductors.push_back({segment.from.layer, wire, net.id, -1});
-            for (const Node& node : {segment.from, segment.to}) {
-                if (node.layer == met1) metal_used.insert({node.x, node.y});
-                if (node.layer == li1) local_nodes[net.id].insert({node.x, node.y});
-            }
         }
     }
     check_areas(cell, "metal1", "met1_area");
     check_areas(cell, "locali", "li_area");
 
-    for (const Conductor& conductor : cell.conductors) {
-        if (conductor.layer != li1 || conductor.terminal < 0) continue;
-        for (const Node& node : terminal_nodes(cell, grid, conductor.terminal, li1)) {
-            local_nodes[conductor.net].insert({node.x, node.y});
-        }
-    }
-
     int number = 0;
-    int middle = tech.tracks / 2;
     for (const Port& port : cell.stick->ports) {
         ++number;
         int net = cell.find_net(port.name);
@@ -313,19 +429,9 @@ void route_cell(Cell& cell) {
             }
             continue;
         }
-        const auto& nodes = local_nodes[net];
-        if (nodes.empty()) throw LayoutError("port " + port.name + " has no li1 on the grid for its label");
-        // prefer a node whose met1 and via site stay free, so the block can reach the pin from above
-        auto score = [&](const std::pair<int, int>& at) {
-            Node above{met1, at.first, at.second};
-            bool open = !metal_used.count(at) && grid.node_owner(above) == free_site &&
-                        grid.via_owner(at.first, at.second) != blocked_site;
-            return std::make_tuple(open ? 0 : 1, std::abs(at.second - middle), at.first);
-        };
-        auto best = *std::min_element(nodes.begin(), nodes.end(),
-                                      [&](const auto& a, const auto& b) { return score(a) < score(b); });
+        const Node& landing = landings.at(net);
         std::string use = port.direction == "input" ? "signal input" : "signal output";
-        cell.labels.push_back({port.name, "locali", envelope(tech, Node{li1, best.first, best.second}), number, use});
+        cell.labels.push_back({port.name, "locali", envelope(tech, landing), number, use});
     }
 }
 

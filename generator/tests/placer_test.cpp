@@ -344,6 +344,43 @@ TEST_CASE("the filler carries no implant hints", "[placer]")
 
 // routing
 
+namespace {
+
+// a cell of six sites with no shapes, for conductors drawn by hand
+Cell blank_cell(const Stick& stick)
+{
+    Cell cell;
+    cell.tech = &tech();
+    cell.stick = &stick;
+    cell.sites = 6;
+    cell.width = tech().site_width * cell.sites;
+    cell.height = tech().height();
+    return cell;
+}
+
+// the envelope of a grid node
+Rect node_rect(int layer, int x, int y)
+{
+    const Coord half = tech().rule(layer == li1 ? "li_width" : "met1_width") / 2;
+    return around(tech().track_x(x), tech().track_y(y), half, half);
+}
+
+// net "ends" with li1 on nodes (1, 7) and (4, 7), and a met1 plate of net "plate" over columns 0 to 2
+// and rows 6 to 8, around the first
+Cell plated_cell(const Stick& stick)
+{
+    Cell cell = blank_cell(stick);
+    const int ends = cell.net("ends");
+    const int plate = cell.net("plate");
+    cell.conductors.push_back({li1, node_rect(li1, 1, 7), ends, 0});
+    cell.conductors.push_back({li1, node_rect(li1, 4, 7), ends, 1});
+    cell.conductors.push_back({met1, hull(node_rect(met1, 0, 6), node_rect(met1, 2, 8)), plate, 2});
+    cell.terminals = 3;
+    return cell;
+}
+
+}  // namespace
+
 TEST_CASE("the camo cell routes and labels every logic port on a grid node", "[routing]")
 {
     Placed placed("cells/pavise_camo2_1/pavise_camo2_1.stick");
@@ -369,29 +406,94 @@ TEST_CASE("the camo cell routes and labels every logic port on a grid node", "[r
 
 TEST_CASE("a net boxed in by another net's shapes is named as unroutable", "[routing]")
 {
-    // li1 ring and met1 plate of "fence" around one end of "boxed"
+    // an li1 ring of "plate" joins its met1 plate around one end of "ends"
     const Stick stick;
+    Cell cell = plated_cell(stick);
+    const int plate = cell.find_net("plate");
+    const auto node = node_rect;
+    cell.conductors.push_back({li1, hull(node(li1, 0, 6), node(li1, 2, 6)), plate, 2});
+    cell.conductors.push_back({li1, hull(node(li1, 0, 8), node(li1, 2, 8)), plate, 2});
+    cell.conductors.push_back({li1, hull(node(li1, 0, 6), node(li1, 0, 8)), plate, 2});
+    cell.conductors.push_back({li1, hull(node(li1, 2, 6), node(li1, 2, 8)), plate, 2});
+
+    REQUIRE_THROWS_MATCHES(route_cell(cell), LayoutError, MessageMatches(ContainsSubstring("unroutable net ends")));
+}
+
+namespace {
+
+// a via's met1 pad on a signal label, and whether every met1 shape of the cell clears it
+bool landing_clear(const Cell& cell, const Label& label)
+{
+    const Coord half = tech().rule("mcon_size") / 2;
+    const Rect pad = around(centre_x(label.rect), centre_y(label.rect),
+                            half + tech().rule("met1_mcon_enclosure_one_direction"),
+                            half + tech().rule("met1_mcon_enclosure"));
+    for (const Rect& metal : shapes_of(cell, "metal1"))
+        if (gap(pad, metal) < tech().rule("met1_spacing"))
+            return false;
+    return true;
+}
+
+// input "ends" of the plated cell, with a met1 wire of "plate" of the given width on row 8 over its second node
+struct Fenced {
+    explicit Fenced(Coord wire_width)
+    {
+        stick.ports.push_back({"ends", "input"});
+        cell = plated_cell(stick);
+        const Coord half = wire_width / 2;
+        cell.conductors.push_back({met1, Rect{tech().track_x(3), tech().track_y(8) - half, tech().track_x(5),
+                                              tech().track_y(8) + half}, cell.find_net("plate"), 3});
+        cell.terminals = 4;
+    }
+
+    Stick stick;
     Cell cell;
-    cell.tech = &tech();
-    cell.stick = &stick;
-    cell.sites = 6;
-    cell.width = tech().site_width * cell.sites;
-    cell.height = tech().height();
-    const int boxed = cell.net("boxed");
-    const int fence = cell.net("fence");
+};
 
-    auto node = [](int layer, int x, int y) {
-        const Coord half = tech().rule(layer == li1 ? "li_width" : "met1_width") / 2;
-        return around(tech().track_x(x), tech().track_y(y), half, half);
-    };
-    cell.conductors.push_back({li1, node(li1, 1, 7), boxed, 0});
-    cell.conductors.push_back({li1, node(li1, 4, 7), boxed, 1});
-    cell.conductors.push_back({li1, hull(node(li1, 0, 6), node(li1, 2, 6)), fence, 2});
-    cell.conductors.push_back({li1, hull(node(li1, 0, 8), node(li1, 2, 8)), fence, 2});
-    cell.conductors.push_back({li1, hull(node(li1, 0, 6), node(li1, 0, 8)), fence, 2});
-    cell.conductors.push_back({li1, hull(node(li1, 2, 6), node(li1, 2, 8)), fence, 2});
-    cell.conductors.push_back({met1, hull(node(met1, 0, 6), node(met1, 2, 8)), fence, 2});
-    cell.terminals = 3;
+}  // namespace
 
-    REQUIRE_THROWS_MATCHES(route_cell(cell), LayoutError, MessageMatches(ContainsSubstring("unroutable net boxed")));
+TEST_CASE("every signal pin of the library cells keeps a via landing clear of the cell's met1", "[routing]")
+{
+    for (const char* path : {"cells/pavise_camo2_1/pavise_camo2_1.stick", "cells/pavise_clock_gate_4/pavise_clock_gate_4.stick",
+                             "cells/pavise_inv_8/pavise_inv_8.stick", "cells/pavise_latch_high_1/pavise_latch_high_1.stick"}) {
+        Placed placed(path);
+        route_cell(placed.cell);
+        for (const Label& label : placed.cell.labels) {
+            if (label.type != "locali")
+                continue;
+            INFO(path << " " << label.port);
+            CHECK(landing_clear(placed.cell, label));
+        }
+    }
+}
+
+TEST_CASE("a landing takes the node whose neighbour met1 just clears the via pad", "[routing]")
+{
+    // the pad reaches 0.115 um above the node and met1 keeps 0.14 um, so a wire on the next row
+    // may be 0.17 um wide
+    Fenced fenced(34);
+    route_cell(fenced.cell);
+    REQUIRE(fenced.cell.labels.size() == 1);
+    CHECK(centre_x(fenced.cell.labels.front().rect) == tech().track_x(4));
+    CHECK(centre_y(fenced.cell.labels.front().rect) == tech().track_y(7));
+    CHECK(landing_clear(fenced.cell, fenced.cell.labels.front()));
+}
+
+TEST_CASE("a pin whose every node lies under met1 or within its spacing is refused", "[routing]")
+{
+    Fenced fenced(36);
+    REQUIRE_THROWS_MATCHES(route_cell(fenced.cell), LayoutError,
+                           MessageMatches(ContainsSubstring("port ends has no li1 node with a free met1 landing above it")));
+}
+
+TEST_CASE("a landing that blocks the routing moves to the net's next node", "[routing]")
+{
+    Placed placed(cases + "landing-moves.stick");
+    REQUIRE_NOTHROW(route_cell(placed.cell));
+    for (const Label& label : placed.cell.labels) {
+        if (label.type != "locali")
+            continue;
+        INFO(label.port);
+        CHECK(landing_clear(placed.cell, label));
+    }
 }

@@ -8,7 +8,7 @@ On a fresh machine two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make` | installs the missing Debian packages (`make setup`), builds the generator, draws every cell, writes GDS, LEF, the track file and the extracted netlists, times the keyed match block (`make block-sta`), characterises every logic cell, and runs `signoff run signoff/pavise.toml` |
+| `make` | installs the missing Debian packages (`make setup`), builds the generator, draws every cell, writes GDS, LEF, the track file and the extracted netlists, times the keyed match block, places and routes it and times it again with its routed wires (`make block-sta`, `make block-flow`, `make block-sta-routed`), characterises every logic cell, and runs `signoff run signoff/pavise.toml` |
 | `make test` | `make setup`, the generator's unit tests, the Python tests, `make cell-sim` and `make block-sim`, then the rest of `make` |
 
 `make setup` asks `dpkg` for each Debian package in the table below and runs `apt-get install` for those it does not find. That step needs root. When every package is present it installs nothing and needs no privilege. It also stops when a tool that comes with the machine is not on PATH. The package list is `DEBIAN_PACKAGES` in the Makefile.
@@ -54,7 +54,7 @@ The spec check runs the same decks at 107457b and 6a586a4, so its figure varies 
 - The window bench's searches after the first start at the least margin so far (`doc/window.md`).
 - The test modules of a stage run at once, and no stage runs more jobs than there are cores.
 
-The pair's Liberty added 270 s to the characteriser on two cores: its CLK rise and fall share a process for each vector, and each point of a falling-input search after the first starts from a prediction out of the points before, whose window of 0.4 ns takes 7 halvings to reach 4 ps, where the whole range of 7 or 10 ns takes 11 or 12 (`doc/characterisation.md`). From c9b846a on, a stage block runs `make block-sta` after the views, in under 2 s, and the unit stage runs `make cell-sim` and `make block-sim` in about 5 s more. The block's place and route is not in CI yet (`doc/block.md`, "Place and route"). Its scratch run took 2 min 10 s on two cores.
+The pair's Liberty added 270 s to the characteriser on two cores: its CLK rise and fall share a process for each vector, and each point of a falling-input search after the first starts from a prediction out of the points before, whose window of 0.4 ns takes 7 halvings to reach 4 ps, where the whole range of 7 or 10 ns takes 11 or 12 (`doc/characterisation.md`). From c9b846a on, a stage block runs `make block-sta` after the views, in under 2 s, and the unit stage runs `make cell-sim` and `make block-sim` in about 5 s more. The block stage also places and routes the block and times it again from branch block-route on (`doc/block.md`, "Place and route").
 
 ## Cells
 
@@ -72,7 +72,7 @@ The template (`tech/template.toml`) fixes the row height and its horizontal trac
 
 ## Using the library in a block
 
-A block flow reads the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), `lef/pavise_site.lef` and the cells' LEF in `lef/`. Its timing comes from `lib/pavise__tt_025C_1v80.lib`, `lib/pavise__ss_100C_1v60.lib` and `lib/pavise__ff_n40C_1v95.lib`, which hold every logic cell. The camouflaged pair's arcs and leakage states carry their input vector as `when`, and its inputs have setup and hold against CLK rising for a falling input only. Rows are made of pavise_site, 0.46 um by 5.10 um, with every other row flipped.
+A block flow reads the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), `lef/pavise_site.lef` and the cells' LEF in `lef/`. Its timing comes from `lib/pavise__tt_025C_1v80.lib`, `lib/pavise__ss_100C_1v60.lib` and `lib/pavise__ff_n40C_1v95.lib`, which hold every logic cell. The camouflaged pair's arcs and leakage states carry their input vector as `when`, and its inputs have setup and hold against CLK rising for a falling input only. Rows are made of pavise_site, 0.46 um by 5.10 um, with every other row flipped. A signal pin is the li1 of its net, with one node on which a via to met1 lands clear of the cell's met1, which the LEF writes as obstruction (`doc/generator.md`, "Pin landings").
 
 The keyed match block (`doc/block.md`) is the library's first user, with its own flow configuration and platform in `block/`.
 
@@ -115,8 +115,9 @@ The inverter, latch and clock gate are at most 17 sites wide, so they fit in eve
 | `make sizing` | reruns the logic and supply current table of the camouflaged pair at five corners (`study/window/sizing.py`) |
 | `make block-sim` | runs every key of the keyed match block (`block/keyed_match.v`) against its reference model (`block/reference.v`) in Icarus Verilog, with the models' specify path delays, and prints the count of keys that passed and failed and the number of distinct functions of a, b, c and d; it fails unless every key passes (`doc/block.md`) |
 | `make cell-sim` | runs the domino cells' models in Icarus Verilog through precharge, evaluate, a rising input and a falling input in evaluate, prints a line for each case, and fails on any case, such as a Y that is not X from a falling input until CLK falls |
-| `make block-flow` | places and routes the keyed match block with OpenROAD-flow-scripts on a platform made in `build/platform/`, checks that the routed netlist is the flattened one (`checks/block_netlist.py`), and writes `build/block/6_final.odb` and `build/block/6_final.gds` for signoff's routed check; it stops in global routing today (`doc/block.md`) |
+| `make block-flow` | places and routes the keyed match block with OpenROAD-flow-scripts on a platform made in `build/platform/`, checks that the routed netlist is the flattened one (`checks/block_netlist.py`), and writes `build/block/6_final.odb` and `build/block/6_final.gds` for signoff's routed check, with the routed netlist and the SPEF of its wires (`doc/block.md`) |
 | `make block-sta` | times the block's two races with OpenSTA at the three Liberty corners, prints the slack and worst path of each, and fails on a slack that is not positive or a race that STA does not time |
+| `make block-sta-routed` | the same on the routed netlist with the SPEF of its wires, and fails unless the SPEF annotates every driver |
 | `$PYTHON_EXE -m study.window.candidates NAME` | runs the window bench on the schematic of a comparator candidate of the window study (`doc/window.md`) |
 
 ## Repository

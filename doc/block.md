@@ -34,23 +34,23 @@ The library has no buffer cell, so the block has no clock tree. The clock gate d
 
 ## Static timing
 
-`make block-sta` runs OpenSTA (`block/sta.tcl`) on the flattened netlist at the three Liberty corners, with `block/block.sdc` and propagated clocks, since the clock gate and the clock inverter are the whole clock network. `checks/block_sta.py` reads the reports and fails on a slack that is not positive and on a race that has no timed path.
+`make block-sta` runs OpenSTA (`block/sta.tcl`) on the flattened netlist at the three Liberty corners, with `block/block.sdc` and propagated clocks, since the clock gate and the clock inverter are the whole clock network. `make block-sta-routed` runs the same on the routed netlist with the SPEF of its routed wires, and fails unless every driver is annotated from the SPEF. `checks/block_sta.py` reads the reports and fails on a slack that is not positive and on a race that has no timed path.
 
 The input race takes each data input as late as its latch admits, at the latch's close less its setup, and checks the domino inputs' setup against CLK rising for a falling input. The output race checks the output latch's hold for a falling D against GATE falling, since a domino output falls when the network precharges.
 
-`make block-sta` of 2026-12-21 on the netlist of the key 01001011 gave these slacks:
+The runs of 2026-12-21 on the key 01001011, with the Liberty of branch block-route, gave these slacks in ns:
 
-| corner | input race slack (ns) | output race slack (ns) |
-|---|---|---|
-| tt_025C_1v80 | 0.1411 | 0.3343 |
-| ss_100C_1v60 | 0.2044 | 0.5067 |
-| ff_n40C_1v95 | 0.1101 | 0.2464 |
+| corner | input race, flattened | output race, flattened | input race, routed | output race, routed |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.1400 | 0.3505 | 0.1384 | 0.3705 |
+| ss_100C_1v60 | 0.2030 | 0.5329 | 0.2048 | 0.5628 |
+| ff_n40C_1v95 | 0.1088 | 0.2575 | 0.1078 | 0.2713 |
 
-The worst input path runs from clk through the clock inverter, latch_d and complement_d to gate 3's B; the worst output path from clk through the clock gate and gate 8 to the output latch's D. An earlier run of the same day, with the input latches on the inverted gated clock, failed the input race by 0.16 ns to 0.33 ns.
+The worst input path runs from clk through the clock inverter, latch_d and complement_d to gate 3's B; the worst output path from clk through the clock gate and gate 8 to the output latch's D. The routed wires move the input race's slack by less than 2 ps and add 14 to 30 ps to the output race's, a hold check that a slower data path helps. An earlier run of the same day, with the input latches on the inverted gated clock, failed the input race by 0.16 ns to 0.33 ns.
 
 ## Place and route
 
-`make block-flow` runs OpenROAD-flow-scripts (`$FLOW_HOME`) with the design configuration `block/config.mk`. The platform, pavise, is made in `build/platform/` from `block/platform/`, the LEF in `lef/`, `lib/pavise__tt_025C_1v80.lib`, the GDS in `build/gds/`, `tech/pavise_tracks.tcl`, and the kit's technology LEF, KLayout technology and layer map. The flattened netlist stands in for synthesis. The library has no buffer, so tie insertion, buffering, resizing and clock tree synthesis are off: the flow hands the placed design on through those two steps unchanged. After routing, `checks/block_netlist.py` fails the flow unless the routed netlist has the ports, instances, masters and nets of the flattened one. The detailed router's seed is fixed.
+`make block-flow` runs OpenROAD-flow-scripts (`$FLOW_HOME`) with the design configuration `block/config.mk`. The platform, pavise, is made in `build/platform/` from `block/platform/`, the LEF in `lef/`, `lib/pavise__tt_025C_1v80.lib`, the GDS in `build/gds/`, `tech/pavise_tracks.tcl`, the kit's technology LEF, KLayout technology and layer map, and the OpenRCX rules of the flow's sky130hd platform, which describe the kit's metal stack. The flattened netlist stands in for synthesis. The library has no buffer, so tie insertion, buffering, resizing and clock tree synthesis are off: the flow hands the placed design on through those two steps unchanged. After routing, `checks/block_netlist.py` fails the flow unless the routed netlist has the ports, instances, masters and nets of the flattened one. The detailed router's seed is fixed. OpenROAD's dead logic removal would take out a spare cell whose output drives nothing, so such a cell needs `dont_touch`.
 
 | quantity | value |
 |---|---|
@@ -62,6 +62,18 @@ The worst input path runs from clk through the clock inverter, latch_d and compl
 | signal pins | met2 and met3 |
 | signal routing | met1 to met4 |
 
-The flow stops in global routing today. The li1 pins of pavise_latch_high_1 D and pavise_clock_gate_4 GATE lie under met1 wires of other nets 0.32 um apart, and an mcon's met1 landing needs 0.51 um, so the router finds no access point for them in any orientation or offset. The generator must keep a met1 landing free over each input pin. The LEF pins of the camouflaged pair also hold every li1 and met1 shape of their nets, and OpenROAD's pin access took 476 s for one such cell. With the met1 of the signal pins written as obstruction instead, it took 19.5 s.
+A cell's signal pin in its LEF is the li1 of its net; the met1 of the net is obstruction, and the generator keeps a via landing free over one li1 node of each signal pin (`doc/generator.md`).
 
-A scratch run of 2026-12-21, not kept in the project, left those two pins open in a copy of the netlist and wrote the pair's pins on li1 only. It placed 18 logic cells, 16 taps and 335 fillers, at 65.1% utilisation with the taps, routed with no violation in 2 min 10 s on two cores, and passed signoff's routed check, 10 of 10 items: every row cell used as drawn, LVS of 558 devices, and Magic's and KLayout's DRC clean.
+The run of 2026-12-21 on branch block-route, on six cores, gave:
+
+| part | cells | area (um2) |
+|---|---|---|
+| camouflaged gates | 8 | 1144.85 |
+| latches | 5 | 140.76 |
+| inverters | 4 | 103.22 |
+| clock gate | 1 | 39.88 |
+| taps | 16 | 37.54 |
+| fillers | 335 | 785.91 |
+| all | 369 | 2252.16 |
+
+The logic cells and taps take 1466 um2, 65% of the core. The router left no violation, with 579 um of signal wire: 91 um on met1, 344 um on met2 and 144 um on met3. The flow's steps took 29 s. Signoff's routed check passed 10 of 10 items: every row cell used as drawn, LVS of 558 devices, and Magic's and KLayout's DRC clean.

@@ -26,6 +26,19 @@ The crossed transmission-gate pair of `tests/cases/generator/transmission-mux2.s
 
 The limit moves to four neighbouring columns of crossed gates: at nfet 1.0 um they place with pfets up to 1.105 um (five contact rows) and are refused at 1.11 um (four rows), in the ctest case "four columns of crossed gates place up to five contact rows and are refused at four". A refused cell stops with "no legal row for the gate contact of column N (gate NET); spread the columns".
 
+## Pin landings
+
+A block's router reaches a signal pin with an li1-to-met1 via dropped onto the pin's li1, and the cell's LEF writes the met1 of every signal net as obstruction (`views/pins.tcl`). One li1 node of each input and output is therefore a landing: no met1 of the cell on the node, no via on it or on the nodes one track above and below, since a via's met1 pad (0.29 by 0.23 um: ct.1, m1.4 and m1.5) keeps 0.14 um from other met1 (m1.2). The router first routes without landings and takes for each signal net the terminal node nearest the middle track that the wires left free. A net left without one gets its landing kept before routing, on the node where the last routing put the fewest met1 nodes and vias that a landing must not have, and the cell is routed again, until every signal net has one. When that routing fails, the net last given a landing moves to its next node. The label of the port stands on its landing. A port whose every node lies under met1 or within its spacing stops with "port NET has no li1 node with a free met1 landing above it".
+
+| case (ctest) | what it holds |
+|---|---|
+| every signal pin of the library cells keeps a via landing clear of the cell's met1 | the pad on each label of the pair, the inverter, the latch and the clock gate clears every met1 shape by m1.2 |
+| a landing takes the node whose neighbour met1 just clears the via pad | a met1 wire 0.17 um wide on the next track leaves the landing |
+| a pin whose every node lies under met1 or within its spacing is refused | at 0.18 um it does not |
+| a landing that blocks the routing moves to the net's next node | the pair's devices as the fault header_left_out moves them (`tests/cases/generator/landing-moves.stick`): Y's first four landings leave the cell unroutable, and its fifth routes |
+
+The landings moved the labels of the pair and the inverter, and rerouted pavise_latch_high_1 and pavise_clock_gate_4, whose D and GATE lay under met1 of other nets. The latch's D to Q delay at tt, 0.15 ns and 0.006 pF, went from 0.2969 ns to 0.3050 ns (`doc/kit_comparison.md`).
+
 ## Router cases
 
 `make router` draws each stick of `tests/cases/router/` and prints the share that routes. With the pair in, `make router` prints 7 of 8 cases routed (87.5%); crossing_rows does not route (net a2), and stays in as a listed miss.

@@ -10,8 +10,8 @@ Delay and energy are read at an input slew of 0.15 ns and at the load in the thi
 | pavise_camo_and2_1 | sky130_fd_sc_hd__and2_1 | 0.006 | 143.11 | 6.26 | 0.2535 | 0.1795 | 0.5631 | 0.0182 | 65506.5349 | 0.0027 |
 | pavise_camo_or2_1 | sky130_fd_sc_hd__or2_1 | 0.006 | 143.11 | 6.26 | 0.2632 | 0.2110 | 0.5844 | 0.0191 | 47671.8349 | 0.0018 |
 | pavise_inv_8 | sky130_fd_sc_hd__inv_8 | 0.02 | 25.81 | 11.26 | 0.0734 | 0.0739 | 0.0341 | 0.0322 | 0.0376 | 0.0061 |
-| pavise_latch_high_1 | sky130_fd_sc_hd__dlxtp_1 | 0.006 | 28.15 | 15.01 | 0.2969 | 0.3256 | 0.0465 | 0.0401 | 0.0358 | 0.0079 |
-| pavise_clock_gate_4 | sky130_fd_sc_hd__dlclkp_4 | 0.015 | 39.88 | 21.27 | 0.2159 | 0.2147 | 0.0738 | 0.0545 | 0.0553 | 0.0083 |
+| pavise_latch_high_1 | sky130_fd_sc_hd__dlxtp_1 | 0.006 | 28.15 | 15.01 | 0.3050 | 0.3256 | 0.0478 | 0.0401 | 0.0358 | 0.0079 |
+| pavise_clock_gate_4 | sky130_fd_sc_hd__dlclkp_4 | 0.015 | 39.88 | 21.27 | 0.2159 | 0.2147 | 0.0737 | 0.0545 | 0.0553 | 0.0083 |
 
 ## Camouflaged pair
 
