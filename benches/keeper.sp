@@ -1,4 +1,4 @@
-camouflaged pair: level of D and Y through the longest evaluate, with a noise pulse on every low input
+camouflaged pair: level of each dynamic node and Y through the longest evaluate, with a noise pulse on every low input
 * vectors 0 to 2 are AB 00, 10, 01; cell 0 is the AND cell, judged at all three, and cell 1 the OR cell,
 * judged at vector 0 only, since it reads 1 at the others.
 
@@ -21,6 +21,9 @@ cor yor 0 5f
 .control
 set num_threads=1
 
+* dynamic nodes of the drawn circuit
+set dynamic_nodes = ( d )
+
 * timing
 let clock = 10e-9
 let tend = clock + evaluate
@@ -40,6 +43,7 @@ let found = 0
 let dynamic_min = 1e3
 let dynamic_cell = -1
 let dynamic_vector = -1
+let dynamic_node = -1
 let output_max = -1e3
 let output_cell = -1
 let output_vector = -1
@@ -77,32 +81,38 @@ foreach vector 0 1 2
         end
       end
       if judged eq 1
-        * a cell without a net d fails this let and leaves found at 0
-        let const.found = 0
-        let const.found = length(v(x{$name}.d))
-        if found eq 0
-          let const.failed = 1
-          set problem = "the $name cell has no net d"
-        else
-          meas tran precharged find v(x{$name}.d) at=$&clock
-          meas tran dynamic_low min v(x{$name}.d) from=$&clock to=$&tend
-          meas tran output_high max v(y{$name}) from=$&clock to=$&tend
-          if precharged lt precharged_level
+        let node_index = 0
+        foreach node $dynamic_nodes
+          * a cell without the net fails this let and leaves found at 0
+          let const.found = 0
+          let const.found = length(v(x{$name}.{$node}))
+          if found eq 0
             let const.failed = 1
-            set problem = "D of the $name cell is not precharged before CLK rises at vector $vector"
+            set problem = "the $name cell has no net $node"
+          else
+            meas tran precharged find v(x{$name}.{$node}) at=$&clock
+            meas tran dynamic_low min v(x{$name}.{$node}) from=$&clock to=$&tend
+            if precharged lt precharged_level
+              let const.failed = 1
+              set problem = "$node of the $name cell is not precharged before CLK rises at vector $vector"
+            end
+            let dynamic_pct = dynamic_low/supply*100
+            if dynamic_pct lt dynamic_min
+              let const.dynamic_min = dynamic_pct
+              let const.dynamic_cell = $cell
+              let const.dynamic_vector = $vector
+              let const.dynamic_node = node_index
+            end
           end
-          let dynamic_pct = dynamic_low/supply*100
-          let output_pct = output_high/supply*100
-          if dynamic_pct lt dynamic_min
-            let const.dynamic_min = dynamic_pct
-            let const.dynamic_cell = $cell
-            let const.dynamic_vector = $vector
-          end
-          if output_pct gt output_max
-            let const.output_max = output_pct
-            let const.output_cell = $cell
-            let const.output_vector = $vector
-          end
+          let node_index = node_index + 1
+        end
+
+        meas tran output_high max v(y{$name}) from=$&clock to=$&tend
+        let output_pct = output_high/supply*100
+        if output_pct gt output_max
+          let const.output_max = output_pct
+          let const.output_cell = $cell
+          let const.output_vector = $vector
         end
       end
     end
@@ -116,6 +126,7 @@ if failed eq 1
 else
   echo "dynamic_worst_cell = $&dynamic_cell"
   echo "dynamic_worst_vector = $&dynamic_vector"
+  echo "dynamic_worst_node = $&dynamic_node"
   echo "output_worst_cell = $&output_cell"
   echo "output_worst_vector = $&output_vector"
   echo "dynamic_min_pct = $&dynamic_min"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found R1 to R13 in its first round and R14 to R18 in its second, on the replica comparator. A second reading of the plan and the specification, without simulation, found S1 to S3. Each finding is one row below. The last column names what covers it in the repository today: a test, a check of ``signoff`` in the run of ``bash .ci/run``, or a row of ``signoff/pending`` that stays until the part that answers it lands.
+The design review of the architecture found R1 to R13 in its first round and R14 to R18 in its second, on the replica comparator. A second reading of the plan and the specification, without simulation, found S1 to S3. The third round, on the strobed latch, found T1 to T5, and the review of the third circuit's candidate found U1 onwards. Each finding is one row below. The last column names what covers it in the repository today: a test, a check of ``signoff`` in the run of ``bash .ci/run``, or a row of ``signoff/pending`` that stays until the part that answers it lands.
 
 The severities are these.
 
@@ -136,3 +136,28 @@ The severities are these.
      - blocks function
      - For a low latched level the 10% limit holds from before CLK rises until CLK has fallen and the latch has settled, and the bench also runs at the slowest characterised CLK slew.
      - ``benches/glitch.sp`` holds a low latched level from 2.5 ns before CLK rises until 2 ns after CLK's 50% fall, and runs at CLK slews of 0.1 ns and 1.5 ns, the largest index of the kit's hd tables. The characteriser's slowest input slew is also 1.5 ns (``doc/characterisation.md``). Row gate_glitch passes at both slews in signoff's spec check (``doc/cells.md``).
+   * - T1
+     - The replica gap at the sense time runs from 243 mV to 407 mV over the window, so a strobe from a detector on the replicas that waits for 80% of the gap at ff never fires at fs, -40 C.
+     - blocks function
+     - The strobe is a delay, not a detector.
+     - The third circuit delays the fall of hold through four stages, two of them through long devices, into strobe_bar (``study/window/strobed.py``). ``study/window/strobe.py`` measures the gap at the strobe against the gap at the sense time at all 90 points and timings (``doc/window.md``, "Third circuit").
+   * - T2
+     - A delay started by an input that is already high when CLK rises runs out before CLK, so the latch decides while X and the replicas are still at 0 V.
+     - blocks function
+     - The delay starts at the fall of hold, the later of CLK and the first input, and covers the replicas' settling at every point of the window.
+     - The delay starts at hold. ``study/window/strobe.py`` runs both input timings at every point and reports the least share of the gap at the strobe (``doc/window.md``, "Third circuit").
+   * - T3
+     - With A high before CLK and B rising 36 ns after it, the both-high path of the AND cell fights a latch that has already read 0, and loses at fs, 125 C, 1.60 V.
+     - blocks function
+     - The both-high path has its own node D_both with a keeper gated by Y, and Y is the NAND of D_sense and D_both.
+     - The third circuit has D_both, its keeper and the output NAND. ``benches/window.sp`` runs vector 11 with the last input 36 ns after CLK at every point, and ``benches/keeper.sp`` takes the lower of D_sense and D_both (``doc/window.md``, "Third circuit"). The drawn pair has neither yet (``pavise:spec:keeper_dynamic``).
+   * - T4
+     - Long devices make the gate about 60 sites, a second n row does not fit, and current-limited tails that meet 5 uA leave 0.72 uA at sf, -40 C, 1.60 V and need a long keeper.
+     - blocks the block
+     - A latch that fires once in place of a continuous comparator; long devices and fingers in the generator; the pair placed in the rows between the first and last at 14.72 to 15 um.
+     - The third circuit draws 0.98 uA through a 500 ns evaluate on the schematic (``benches/evaluate.sp``); row evaluate_current2 runs in signoff on the drawn pair and is pending. Long devices and fingers are the generator's open work, and the width stays in ``plan:width`` rows.
+   * - T5
+     - Mean less three sigma of +6 mV over 30 samples is within the 12.6 mV draw noise of the figure.
+     - weakens a figure
+     - The schematic is sized for at least 25 mV on both margins, and the extracted cell is sampled again.
+     - The third circuit gives 33.9 mV (AND) and 111.0 mV (OR) on the schematic (``study/window/candidates.py strobed --mismatch``). The extracted cell waits for the drawn pair (``pavise:spec:window_and2_mismatch``, ``pavise:spec:window_or2_mismatch``).

@@ -1,17 +1,20 @@
+import tempfile
 import unittest
+from pathlib import Path
 
-from tests.test_benches import run
+from tests.test_benches import ROOT, run
 
 SUPPLY = 1.95
 PORTS = "A B CLK VGND VNB VPB VPWR Y"
 MIDDLE_NS = 10 + 500 / 2
 
-# D charges from 0 over the first 5 ns to precharge of the supply while CLK is low, and drops by
-# droop (fractions of the supply) while it is high, by leak more at a steady rate over the 500 ns
-# of evaluate, and by pulse_droop more while the pulse condition holds; Y rises to rise of the
-# supply while CLK is high. Where the cell's function reads 1, D falls to 0 and Y to the supply, as
-# the OR cell does at vectors 10 and 01. The noise of a low input counts only within 1 ns of the
-# middle of evaluate, in proportion to the input's level, 1 at 20% of the supply.
+# each dynamic node charges from 0 over the first 5 ns to its precharge of the supply while CLK is
+# low, and drops by its droop (fractions of the supply) while it is high, by leak more at a steady
+# rate over the 500 ns of evaluate, and by pulse_droop more while the pulse condition holds; Y rises
+# to rise of the supply while CLK is high. Where the cell's function reads 1, the nodes fall to 0
+# and Y to the supply, as the OR cell does at vectors 10 and 01. The noise of a low input counts
+# only within 1 ns of the middle of evaluate, in proportion to the input's level, 1 at 20% of the
+# supply.
 CELL = """.subckt {name} {ports}
 bclock on 0 V = 0.5*(1 + tanh((v(CLK) - {half})/0.01))
 ba a_high 0 V = 0.5*(1 + tanh((v(A) - {half})/0.01))
@@ -21,14 +24,16 @@ ban a_noise 0 V = v(middle)*(1 - v(a_high))*v(A)/{noise}
 bbn b_noise 0 V = v(middle)*(1 - v(b_high))*v(B)/{noise}
 bpulse pulse 0 V = {pulse}
 bone one 0 V = v(on)*{function}
-bd drive 0 V = {supply}*({precharge}*min(time/5e-9, 1)
-+ - v(on)*({droop} + {leak}*max(time - 10.05e-9, 0)/500e-9 + {pulse_droop}*v(pulse)))*(1 - v(one))
-rd drive d 1
-cd d 0 10f
-by lift 0 V = {supply}*max(v(on)*{rise}, v(one))
+{nodes}by lift 0 V = {supply}*max(v(on)*{rise}, v(one))
 ry lift Y 1k
 cy Y 0 10f
 .ends
+"""
+
+NODE = """b{node} drive_{node} 0 V = {supply}*({precharge}*min(time/5e-9, 1)
++ - v(on)*({droop} + {leak}*max(time - 10.05e-9, 0)/500e-9 + {pulse_droop}*v(pulse)))*(1 - v(one))
+r{node} drive_{node} {node} 1
+c{node} {node} 0 10f
 """
 
 NO_PULSE = "0"
@@ -36,24 +41,56 @@ PULSE_AT_VECTOR_01 = "v(a_noise)*v(b_high)"
 PULSE_ON_BOTH_AT_ONCE = "min(v(a_noise), v(b_noise))"
 FUNCTIONS = {"pavise_camo_and2_1": "v(a_high)*v(b_high)", "pavise_camo_or2_1": "max(v(a_high), v(b_high))"}
 
+# the next circuit's nodes, and the line of the bench that lists today's
+NEXT_NODES = ("d_sense", "d_both")
+NODE_LIST = "set dynamic_nodes = ( d )"
 
-def cell(name, droop=0.0, leak=0.0, rise=0.0, precharge=1.0, pulse=NO_PULSE, pulse_droop=0.0, ports=PORTS):
+
+# droops gives each dynamic node its droop, in place of the one node d; precharges gives a node a
+# precharge of its own
+def cell(name, droop=0.0, leak=0.0, rise=0.0, precharge=1.0, pulse=NO_PULSE, pulse_droop=0.0, ports=PORTS,
+         droops=None, precharges=None):
+    droops = droops or {"d": droop}
+    precharges = precharges or {}
+    nodes = "".join(NODE.format(node=node, supply=SUPPLY, precharge=precharges.get(node, precharge), droop=level,
+                                leak=leak, pulse_droop=pulse_droop)
+                    for node, level in droops.items())
     return CELL.format(name=name, ports=ports, half=SUPPLY / 2, noise=0.2 * SUPPLY, supply=SUPPLY,
                        middle_start=(MIDDLE_NS - 1) * 1e-9, middle_end=(MIDDLE_NS + 1) * 1e-9,
-                       function=FUNCTIONS[name], droop=droop, leak=leak, rise=rise, precharge=precharge, pulse=pulse,
-                       pulse_droop=pulse_droop)
+                       function=FUNCTIONS[name], nodes=nodes, rise=rise, pulse=pulse)
 
 
 def pair(and_cell=None, or_cell=None):
     return (and_cell or cell("pavise_camo_and2_1")) + (or_cell or cell("pavise_camo_or2_1"))
 
 
-def keeper(cells):
-    return run("keeper.sp", cells, f".param vdd={SUPPLY} evaluate_ns=500 noise_pct=20\n")
+def next_cell(name, sense=0.0, both=0.0, **settings):
+    return cell(name, droops={"d_sense": sense, "d_both": both}, **settings)
 
 
-# D follows its drive with a 0.01 ps time constant, which lags the pulse's 0.5 ns ramp by 0.0005% of
-# the supply at most, and Y settles in 15 ps; the rest is reltol and the six digits that echo prints
+def next_pair(and_cell=None, or_cell=None):
+    return (and_cell or next_cell("pavise_camo_and2_1")) + (or_cell or next_cell("pavise_camo_or2_1"))
+
+
+def keeper(cells, nodes=None):
+    parameters = f".param vdd={SUPPLY} evaluate_ns=500 noise_pct=20\n"
+    if nodes is None:
+        return run("keeper.sp", cells, parameters)
+
+    # the study's copy of the bench differs in the node list alone
+    text = (ROOT / "benches" / "keeper.sp").read_text()
+    if text.count(NODE_LIST) != 1:
+        raise AssertionError(f"benches/keeper.sp holds {text.count(NODE_LIST)} lines {NODE_LIST!r}, not one")
+    with tempfile.TemporaryDirectory() as folder:
+        copy = Path(folder) / "keeper.sp"
+        copy.write_text(text.replace(NODE_LIST, f"set dynamic_nodes = ( {' '.join(nodes)} )"))
+        # run joins an absolute path as the path itself
+        return run(str(copy), cells, parameters)
+
+
+# each node follows its drive with a 0.01 ps time constant, which lags the pulse's 0.5 ns ramp by
+# 0.0005% of the supply at most, and Y settles in 15 ps; the rest is reltol and the six digits that
+# echo prints
 TOLERANCE_PCT = 0.01
 
 
@@ -75,9 +112,19 @@ class KeeperBench(unittest.TestCase):
             "pulse_on_both": pair(cell("pavise_camo_and2_1", pulse=PULSE_ON_BOTH_AT_ONCE, pulse_droop=0.25)),
             "never_precharged": pair(or_cell=cell("pavise_camo_or2_1", precharge=0.5)),
             "unreadable": pair(or_cell=cell("pavise_camo_or2_1", ports="A B CLK VGND VPWR Y")),
+            "no_node_d": pair(or_cell=cell("pavise_camo_or2_1", droops={"d_sense": 0.0})),
+        }
+        next_cases = {
+            "sense_lower": next_pair(next_cell("pavise_camo_and2_1", sense=0.15, both=0.10)),
+            "both_lower": next_pair(next_cell("pavise_camo_and2_1", sense=0.10, both=0.15)),
+            "both_inside": next_pair(or_cell=next_cell("pavise_camo_or2_1", sense=0.05, both=0.19)),
+            "both_past": next_pair(or_cell=next_cell("pavise_camo_or2_1", sense=0.05, both=0.21)),
+            "both_never_precharged": next_pair(next_cell("pavise_camo_and2_1", precharges={"d_both": 0.5})),
+            "no_node_both": next_pair(or_cell=cell("pavise_camo_or2_1", droops={"d_sense": 0.0})),
         }
         # one run at a time: the test stages already run a module on each core
         cls.runs = {name: keeper(deck) for name, deck in cases.items()}
+        cls.runs.update({name: keeper(deck, NEXT_NODES) for name, deck in next_cases.items()})
 
     def test_good_pair_holds_its_levels(self):
         values, _ = self.runs["good"]
@@ -89,6 +136,7 @@ class KeeperBench(unittest.TestCase):
             values, _ = self.runs[case]
             self.assertAlmostEqual(values["dynamic_min_pct"], percent, delta=TOLERANCE_PCT)
             self.assertEqual(values["dynamic_worst_cell"], worst_cell)
+            self.assertEqual(values["dynamic_worst_node"], 0)
 
     # CLK passes half the supply 50 ps after it starts to rise, and evaluate ends 500 ns after that start
     def test_leak_read_at_the_end_of_evaluate(self):
@@ -120,17 +168,35 @@ class KeeperBench(unittest.TestCase):
         self.assertAlmostEqual(values["dynamic_min_pct"], 75, delta=TOLERANCE_PCT)
         self.assertEqual(values["dynamic_worst_vector"], 0)
 
-    def test_d_that_never_precharges_fails(self):
-        values, output = self.runs["never_precharged"]
-        self.assertRegex(output, r"(?im)^Error: d of the or cell is not precharged")
-        self.assertNotIn("dynamic_min_pct", values)
-        self.assertNotIn("output_max_pct", values)
+    def test_broken_cell_gives_an_error_and_no_figure(self):
+        cases = {
+            "never_precharged": r"(?im)^Error: d of the or cell is not precharged",
+            "both_never_precharged": r"(?im)^Error: d_both of the and cell is not precharged",
+            "unreadable": r"(?i)error",
+            "no_node_d": r"(?im)^Error: the or cell has no net d$",
+            "no_node_both": r"(?im)^Error: the or cell has no net d_both$",
+        }
+        for case, message in cases.items():
+            with self.subTest(case=case):
+                values, output = self.runs[case]
+                self.assertRegex(output, message)
+                for figure in ("dynamic_min_pct", "dynamic_worst_node", "output_max_pct"):
+                    self.assertNotIn(figure, values)
 
-    def test_unreadable_cell_gives_no_figure(self):
-        values, output = self.runs["unreadable"]
-        self.assertRegex(output, r"(?i)error")
-        self.assertNotIn("dynamic_min_pct", values)
-        self.assertNotIn("output_max_pct", values)
+    def test_lower_node_in_either_order(self):
+        for case, worst_node in (("sense_lower", 0), ("both_lower", 1)):
+            values, _ = self.runs[case]
+            self.assertAlmostEqual(values["dynamic_min_pct"], 85, delta=TOLERANCE_PCT)
+            self.assertEqual(values["dynamic_worst_node"], worst_node)
+            self.assertEqual(values["dynamic_worst_cell"], 0)
+            self.assertEqual(values["dynamic_worst_vector"], 0)
+
+    def test_known_droop_of_the_second_node_either_side_of_limit(self):
+        for case, percent in (("both_inside", 81), ("both_past", 79)):
+            values, _ = self.runs[case]
+            self.assertAlmostEqual(values["dynamic_min_pct"], percent, delta=TOLERANCE_PCT)
+            self.assertEqual(values["dynamic_worst_node"], 1)
+            self.assertEqual(values["dynamic_worst_cell"], 1)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@ import statistics
 import subprocess
 import sys
 
+from study.window import strobed
+
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 CORNERS = ["sf_025C_1v80", "fs_025C_1v80"]
@@ -64,11 +66,17 @@ Xhold_clock_p hold CLK VPWR VPB {PFET} w=0.42 l=0.15
 Xhold_a_p hold_high A VPWR VPB {PFET} w=0.42 l=0.15
 Xhold_b_p hold B hold_high VPB {PFET} w=0.42 l=0.15"""
 
+DYNAMIC_NODES = "set dynamic_nodes = ( d )"
+WIRING_FF = 10
+
 CANDIDATES = {name: dict(comparator=comparator) for name, comparator in COMPARATORS.items()}
 CANDIDATES["chosen"] = dict(comparator=COMPARATORS["symmetric"], length=0.18, extra=HOLD, held=("X", "R_AND", "R_OR"))
 CANDIDATES["chosen_coupled"] = dict(comparator=COMPARATORS["symmetric"], length=0.18, extra=COUPLINGS)
 CANDIDATES["chosen_coupled_hold"] = dict(comparator=COMPARATORS["symmetric"], length=0.18,
                                          extra=COUPLINGS + "\n" + HOLD, held=("X", "R_AND", "R_OR"))
+CANDIDATES["strobed"] = dict(builder=strobed.netlist, dynamic_nodes=("d_sense", "d_both"))
+CANDIDATES["strobed_long_tails"] = dict(builder=strobed.netlist, dynamic_nodes=("d_sense", "d_both"),
+                                        sizes={**strobed.SIZES, "tail": (0.84, 0.5, 1)})
 
 
 def netlist(name, camo, comparator, length=0.15, extra="", held=()):
@@ -100,14 +108,35 @@ def netlist(name, camo, comparator, length=0.15, extra="", held=()):
     return "\n".join(lines)
 
 
-def workspace(candidate):
-    folder = ROOT / "build" / "candidates" / candidate
+def workspace(candidate, run="window"):
+    folder = ROOT / "build" / "candidates" / candidate / run
     shutil.rmtree(folder, ignore_errors=True)
     for part in ["signoff", "benches", "cells", "lef"]:
         shutil.copytree(ROOT / part, folder / part)
+    settings = dict(CANDIDATES[candidate])
+    build = settings.pop("builder", netlist)
+    nodes = settings.pop("dynamic_nodes", None)
     for cell, camo in (("pavise_camo_and2_1", NFET), ("pavise_camo_or2_1", LVT)):
-        (folder / "cells" / cell / f"{cell}.cdl").write_text(netlist(cell, camo, **CANDIDATES[candidate]))
+        (folder / "cells" / cell / f"{cell}.cdl").write_text(build(cell, camo, **settings))
+    if nodes:
+        keeper = folder / "benches" / "keeper.sp"
+        text = keeper.read_text()
+        if text.count(DYNAMIC_NODES) != 1:
+            sys.exit(f"{keeper}: no single line {DYNAMIC_NODES!r} to name the candidate's dynamic nodes")
+        keeper.write_text(text.replace(DYNAMIC_NODES, f"set dynamic_nodes = ( {' '.join(nodes)} )"))
     return folder
+
+
+def write_netlists(candidate, folder):
+    """The candidate's cells as make window reads them, with estimated wiring on X, R_AND and R_OR."""
+    settings = dict(CANDIDATES[candidate])
+    build = settings.pop("builder", netlist)
+    settings.pop("dynamic_nodes", None)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell, camo in (("pavise_camo_and2_1", NFET), ("pavise_camo_or2_1", LVT)):
+        text = build(cell, camo, **settings)
+        wiring = "".join(f"Cwire_{node.lower()} {node} VGND {WIRING_FF}e-15\n" for node in ("X", "R_AND", "R_OR"))
+        (folder / f"{cell}.spice").write_text(text.replace(".ends", wiring + ".ends"))
 
 
 def read_runs(out, note=""):
@@ -150,8 +179,29 @@ def main():
     parser.add_argument("candidate", choices=sorted(CANDIDATES))
     parser.add_argument("--mismatch", action="store_true", help="30 samples at tt_025C_1v80, 27 C, 1.80 V")
     parser.add_argument("--precharge", action="store_true", help="the precharge bench at ff_n40C_1v95, 125 C")
+    parser.add_argument("--netlists", type=pathlib.Path,
+                        help="write both cells here for make window, with WIRING_FF on X and each replica")
+    parser.add_argument("--bench", help="any bench of the configuration, at the corners and points of its rows")
+    parser.add_argument("--corner", help="with --bench, this corner only")
     arguments = parser.parse_args()
-    folder = workspace(arguments.candidate)
+    if arguments.netlists:
+        write_netlists(arguments.candidate, arguments.netlists)
+        return
+    run = arguments.bench or ("precharge" if arguments.precharge else "mismatch" if arguments.mismatch else "window")
+    folder = workspace(arguments.candidate, run)
+    if arguments.bench:
+        corner = ["--corner", arguments.corner] if arguments.corner else []
+        result = subprocess.run(["signoff", "sim", "signoff/pavise.toml", arguments.bench, "--schematic", *corner,
+                                 "--out", "sim"], cwd=folder, capture_output=True, text=True)
+        logs = sorted((folder / "sim").glob(f"spec/{arguments.bench}/*/run.log"))
+        if not logs:
+            sys.exit(f"no run of {arguments.bench} in {folder}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        for log in logs:
+            values = re.findall(r"^(\w+) = ([-0-9.e+]+)$", log.read_text(), flags=re.M)
+            if not values:
+                sys.exit(f"{log}: no figure")
+            print(f"{log.parent.name}: " + ", ".join(f"{name} = {float(value):g}" for name, value in values))
+        return
     if arguments.precharge:
         result = subprocess.run(["signoff", "sim", "signoff/pavise.toml", "precharge", "--schematic",
                                  "--corner", "ff_n40C_1v95", "--out", "sim"], cwd=folder, capture_output=True, text=True)

@@ -29,14 +29,15 @@ No release is cut unless `make release-check` passes. It runs the personality ch
 
 Stage times of `bash .ci/run` on clean clones, 2026-12-21, in seconds; two cores means `taskset -c 0,1`. The camouflaged pair is in the Liberty from 6a586a4 on.
 
-| stage | 721da40, 2 cores | 107457b, 2 cores | 6a586a4, 2 cores | 721da40, 8 cores | 107457b, 8 cores |
-|---|---|---|---|---|---|
-| unit | 185.2 | 74.6 | 58.3 | 99.9 | 41.1 |
-| views | 26.9 | 14.6 | 14.0 | 15.4 | 8.0 |
-| characterise | 1829.4 | 369.8 | 639.9 | 346.4 | 138.8 |
-| signoff | 2884.3 | 1139.6 | 791.5 | 1401.2 | 598.4 |
-| signoff-tests | 159.8 | 47.5 | 27.0 | 145.6 | 38.1 |
-| total | 5089 | 1649 | 1534 | 2012 | 828 |
+| stage | 721da40, 2 cores | 107457b, 2 cores | 6a586a4, 2 cores | 051a681, 2 cores | 721da40, 8 cores | 107457b, 8 cores |
+|---|---|---|---|---|---|---|
+| unit | 185.2 | 74.6 | 58.3 | 46.8 | 99.9 | 41.1 |
+| views | 26.9 | 14.6 | 14.0 | 6.5 | 15.4 | 8.0 |
+| block | | | | 59.0 | | |
+| characterise | 1829.4 | 369.8 | 639.9 | 552.6 | 346.4 | 138.8 |
+| signoff | 2884.3 | 1139.6 | 791.5 | 644.7 | 1401.2 | 598.4 |
+| signoff-tests | 159.8 | 47.5 | 27.0 | 19.4 | 145.6 | 38.1 |
+| total | 5089 | 1649 | 1534 | 1331 | 2012 | 828 |
 
 The two-core run at 721da40 shared the machine with other work on its other six cores, and ran eight characteriser processes and signoff's default number of jobs on its two. The other runs had the machine to themselves. The signoff checks that took longest on two cores were these:
 
@@ -54,7 +55,7 @@ The spec check runs the same decks at 107457b and 6a586a4, so its figure varies 
 - The window bench's searches after the first start at the least margin so far (`doc/window.md`).
 - The test modules of a stage run at once, and no stage runs more jobs than there are cores.
 
-The pair's Liberty added 270 s to the characteriser on two cores: its CLK rise and fall share a process for each vector, and each point of a falling-input search after the first starts from a prediction out of the points before, whose window of 0.4 ns takes 7 halvings to reach 4 ps, where the whole range of 7 or 10 ns takes 11 or 12 (`doc/characterisation.md`). From c9b846a on, a stage block runs `make block-sta` after the views, in under 2 s, and the unit stage runs `make cell-sim` and `make block-sim` in about 5 s more. The block stage also places and routes the block and times it again from branch block-route on (`doc/block.md`, "Place and route").
+The pair's Liberty added 270 s to the characteriser on two cores: its CLK rise and fall share a process for each vector, and each point of a falling-input search after the first starts from a prediction out of the points before, whose window of 0.4 ns takes 7 halvings to reach 4 ps, where the whole range of 7 or 10 ns takes 11 or 12 (`doc/characterisation.md`). From c9b846a on, a stage block runs `make block-sta` after the views, in under 2 s, and the unit stage runs `make cell-sim` and `make block-sim` in about 5 s more. From 2132dbc on, the block stage also places and routes the block and times it again with its routed wires (`doc/block.md`, "Place and route").
 
 ## Cells
 

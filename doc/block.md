@@ -38,7 +38,7 @@ The library has no buffer cell, so the block has no clock tree. The clock gate d
 
 The input race takes each data input as late as its latch admits, at the latch's close less its setup, and checks the domino inputs' setup against CLK rising for a falling input. The output race checks the output latch's hold for a falling D against GATE falling, since a domino output falls when the network precharges.
 
-The runs of 2026-12-21 on the key 01001011, with the Liberty of branch block-route, gave these slacks in ns:
+The clean-clone CI run at 051a681 (2026-12-21, two cores), on the key 01001011, gave these slacks in ns:
 
 | corner | input race, flattened | output race, flattened | input race, routed | output race, routed |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The worst input path runs from clk through the clock inverter, latch_d and compl
 
 A cell's signal pin in its LEF is the li1 of its net; the met1 of the net is obstruction, and the generator keeps a via landing free over one li1 node of each signal pin (`doc/generator.md`).
 
-The run of 2026-12-21 on branch block-route, on six cores, gave:
+The same CI run placed and routed the block as follows.
 
 | part | cells | area (um2) |
 |---|---|---|
@@ -76,4 +76,4 @@ The run of 2026-12-21 on branch block-route, on six cores, gave:
 | fillers | 335 | 785.91 |
 | all | 369 | 2252.16 |
 
-The logic cells and taps take 1466 um2, 65% of the core. The router left no violation, with 579 um of signal wire: 91 um on met1, 344 um on met2 and 144 um on met3. The flow's steps took 29 s. Signoff's routed check passed 10 of 10 items: every row cell used as drawn, LVS of 558 devices, and Magic's and KLayout's DRC clean.
+The logic cells and taps take 1466 um2, 65% of the core. The router left no violation, with 579 um of signal wire: 91 um on met1, 344 um on met2 and 144 um on met3. The block stage, both timing runs and the flow together, took 59.0 s. Signoff's routed check passed 10 of 10 items: every row cell used as drawn, LVS of 558 devices, and Magic's and KLayout's DRC clean.

@@ -210,9 +210,15 @@ The extracted capacitance is 2.61 fF on X, 5.12 fF on R_AND and 1.57 fF on R_OR,
 
 ## Keeper
 
-`benches/keeper.sp` holds CLK low for 10 ns, raises the high input of the vector at 2 ns, and then evaluates for 500 ns. Every low input carries a triangular pulse of 20% of the supply with a 1 ns base at the middle of the evaluate, both inputs at once at 00. The AND cell is judged at 00, 10 and 01 and the OR cell at 00. keeper.dynamic_min_pct is the lowest level of D from the rise of CLK to the end of the evaluate and keeper.output_max_pct the highest level of Y, both in % of the supply and worst over the judged cells and vectors. A D that is not precharged to 90% of the supply when CLK rises is an error and gives no figure. `tests/test_keeper.py` checks the deck on behavioural cells with known droops and levels either side of both limits, in both orders of the two cells.
+`benches/keeper.sp` holds CLK low for 10 ns, raises the high input of the vector at 2 ns, and then evaluates for 500 ns. Every low input carries a triangular pulse of 20% of the supply with a 1 ns base at the middle of the evaluate, both inputs at once at 00. The AND cell is judged at 00, 10 and 01 and the OR cell at 00. keeper.dynamic_min_pct is the lowest level of any dynamic node from the rise of CLK to the end of the evaluate and keeper.output_max_pct the highest level of Y, both in % of the supply and worst over the judged cells and vectors; keeper.dynamic_worst_node gives the node. The dynamic nodes are one line of the deck, `set dynamic_nodes = ( d )` for the drawn pair, and the study's runs of the third circuit set it to `( d_sense d_both )`. A node that is not precharged to 90% of the supply when CLK rises, or that a cell lacks, is an error and gives no figure. `tests/test_keeper.py` checks the deck on behavioural cells with known droops and levels either side of both limits, in both orders of the two cells.
 
 At ff, 125 C and 1.95 V (`signoff sim`, extracted netlists) keeper_output holds at 1.48% and keeper_dynamic fails at 66.5%, both in the AND cell at 01. With an input high, D dips as CLK rises, while X and the replicas start from 0 V and the comparator has no gap to decide on, and then settles at 86% to 90% of the supply. The noise pulse costs about 2% of the supply. At 00 D stays above 99.8% after the first 10 ns. A pull_up of 0.42 um in place of 0.84 um leaves D at 49% and lifts Y to 12.5% on the schematic, and with pull_up off D falls to 1.3%. These schematic runs are scratch runs and are not kept.
+
+## Evaluate current
+
+`benches/evaluate.sp` puts each personality on its own supply, raises the high inputs of the vector at 2 ns, and holds CLK high for 500 ns. evaluate.camo2_max_ua is the charge drawn from the supply between the half-supply crossings of CLK's rise and fall, divided by that time, in uA, worst over the four vectors and both cells, with the vector and cell beside it. A supply that carries less than 0.1 fC in the precharge after the evaluate feeds no cell, and the deck then prints an error and no figure. `tests/test_evaluate.py` runs it on behavioural cells drawing 4.9 uA and 5.1 uA, with unequal cells and vectors in both orders, on a cell whose run fails and on a cell that draws nothing, and compares the mean of a current decaying with a 100 ns time constant with its integral by hand, within 0.1%.
+
+On the extracted drawn pair at tt_025C_1v80 the bench gives 107.0 uA, at AB 00 in both cells, where the comparator's diodes and tails run with no input high (row evaluate_current2 is pending).
 
 ## Candidates
 
@@ -376,11 +382,90 @@ The couplings alone fail 7 of the 9 fs points and the two sf points at -40 C and
 
 Scratch runs that are not kept in the repository also tried a keeper of two or three series pfet_01v8_hvt on Y, which raised the decision point at every corner and failed the OR cell at fs, a skewed output inverter, a shorter mirror diode, wider tails, cascades and replicas at 1.0 by 0.18 um, and a larger comparator. None of them closed both the sf and the fs side, and none brought the mismatch rows near passing.
 
+## Third circuit
+
+The third circuit keeps the front end of the drawn pair (clock inverter, header, hold gate, cascades, replicas and discharge devices) and replaces the continuous comparator with a latch that a strobe fires once. Its schematic is written by `study/window/strobed.py`, and `study/window/candidates.py strobed` puts it in place of the cells' CDL for the project's benches. It is not drawn yet.
+
+| stage | devices | W/L (um) | during precharge | during evaluate |
+|---|---|---|---|---|
+| clock inverter, header | clock_n, clock_p; header on clock_bar | 0.42/0.15, 0.84/0.15; header two fingers of 1.0/0.18 | header off | drains of the cascades and replicas at VPWR |
+| hold gate | as the drawn pair: hold is NAND of CLK and A OR B | 0.42/0.15 | high | falls with the later of CLK and the first input |
+| cascades into X, replicas | pass_a1 to pass_b2 (camouflaged), and_a1 to and_b2 (nfet_01v8), or_a1 to or_b2 (nfet_01v8_lvt) | two fingers of 1.0/0.5 each | discharged | X, R_AND and R_OR rise to their levels |
+| discharge | nine nfet_01v8, those on X, R_AND and R_OR gated by hold | 0.42/0.15 | on | off |
+| strobe delay | delay_1 to delay_4 from hold to strobe_bar; delay_2 falls through an nfet and delay_3 rises through a pfet_01v8_hvt, each loaded by a 1.0/1.0 capacitor | 0.42/0.15 to 0.84/0.15; slow devices 0.42/1.0 | strobe_bar high | strobe_bar falls once hold has fallen and the delay has run |
+| reset window | window, NOR of hold and delay_3 | 0.42/0.15, 0.84/0.15 (hvt) | low | high from the fall of hold to the strobe |
+| input pairs | pair_and_x and pair_and_replica on tail_and, pair_or_x and pair_or_replica on tail_or, summed crosswise into inner_x and inner_replica; dummy_and (gate R_AND) on tail_or and dummy_or (gate R_OR) on tail_and | four fingers of 1.0/0.15 each | pairs on at X = 0 V, inner nodes at VPWR, no current | from the fall of hold the window holds the inner nodes low and the pairs conduct; after the strobe they charge the inner nodes |
+| tails | tail_and, tail_or on VGND | 0.84/0.15 | on | on |
+| latch | latch_p_x, latch_p_replica (pfet), latch_n_x, latch_n_replica (nfet) on latch_foot; latch_foot on delay_1 | 0.84/0.15 | outputs held high by rest_out_x and rest_out_replica (hvt, 0.42/0.15), foot off | reset low by the window, then regenerate: the side with the larger pair current rises |
+| resets | on out_x, out_replica, inner_x, inner_replica and the two dummy drains, gated by the window | 0.42/0.15 | off | on from the fall of hold to the strobe |
+| sense | out_x_bar = NOT out_x; D_sense = NAND of out_replica, out_x_bar and delay_3 | 0.84/0.15 nfets, 0.42/0.15 hvt pfets | D_sense high | D_sense falls when the replica side wins, that is when X lies above the decision point |
+| both-high path | precharge_both on CLK, both_a, both_b, foot on CLK | 0.84/0.15 | D_both high | D_both falls with A and B high |
+| keeper | keeper pfet from VPWR to D_both, gate Y | 0.42/1.0 | on | on until Y rises |
+| output | NAND of D_sense and D_both | pfets 0.84/0.18 (hvt), nfets 0.84/0.15 | Y low | Y rises when either node falls |
+
+The cell has 82 devices with 24.44 um2 of gate (`python -m study.window.strobed` lists them with their fingers). Every pfet that rests off across the supply in precharge is pfet_01v8_hvt.
+
+Design points, each from a scratch run of 2026-12-21 that is not kept:
+
+| tried | what the run showed |
+|---|---|
+| tails switched by the strobe | the tails' rise kicked X up by 290 to 390 mV at tt; a follower cannot pull down, and X, with two pair gates, rose more than the replicas, so the AND cell read 1 in 14 of 18 tt runs |
+| tails switched by hold | the kick came while X and the replicas were still rising and lifted R_AND about 0.3 V above its own course; with the inputs before CLK the gap at the sense time fell to 24 to 97 mV at tt, ss and fs, against 95 to 284 mV with the last input late |
+| nfet pairs, tails switched by the strobe | the kick went down, where the followers recover, but at ss and fs, -40 C, 1.60 V X sat at 0.42 V and R_AND at 0.19 V, under the nfets' threshold, and the latch never fired |
+| pfet pairs of 1.0/0.5 um | at sf a pfet of 0.5 um has a threshold of 1.01 V (0.72 V at 0.15 um), so with X and R_OR at 1.1 to 1.3 V the X side never conducted, and the OR cell read 0 at 1.80 and 1.95 V with the last input late |
+| the six reset nodes on one shared foot | the nodes were joined through the resets in precharge, the latch rested half-way, and the cell drew 54 uA in precharge and 21 uA through evaluate with no input high |
+| svt pfets in the delay and the latch, no latch foot | 149 nA in precharge, most of it through the off nfet of the resting latch and the first delay stage |
+| outputs floating in precharge | ngspice found no initial operating point at ss, -40 C, 1.95 V |
+
+The tails therefore stay on and the inner nodes rest high, so the pairs carry no current until the window pulls the inner nodes low. That edge and the tails' settling kick X and the replicas downwards, where the followers recover. Each replica couples to both tails, as X does, so the kick is common to the three nodes. The strobe only ends the window, and the latch decides on the pair currents.
+
+### Results on the schematic
+
+Every figure below is from the schematic of 2026-12-21, with the netlist that `study/window/strobed.py` writes today. The rows are the locked limits.
+
+| row | limit | third circuit | run |
+|---|---|---|---|
+| window_and2 | at least 1 mV at the 18 CI points | 53.1 mV (sf, -40 C, 1.60 V) | `candidates.py strobed` |
+| window_or2 | at least 1 mV at the 18 CI points | 153.1 mV (sf, 125 C, 1.60 V) | `candidates.py strobed` |
+| stage_delay2 | at most 12 ns | 3.93 ns (sf, -40 C, 1.60 V) | `candidates.py strobed` |
+| whole window, 45 points | both margins at least 1 mV, delay at most 12 ns | 44 points hold; AND at least 61.4 mV (sf, -40 C, 1.60 V), OR at least 164.4 mV (fs, 125 C, 1.60 V), delay at most 3.93 ns (ss, -40 C, 1.60 V); ff, 125 C, 1.95 V gives no value | `make window` on the netlists of `candidates.py strobed --netlists`, 10 fF on X, R_AND and R_OR |
+| window_and2_mismatch | mean less three sigma at least 1 mV (25 mV asked of the schematic) | mean 80.1, sigma 16.3, 31.1 mV | `candidates.py strobed --mismatch` (signoff's 30 samples) |
+| window_or2_mismatch | the same | mean 173.7, sigma 13.0, 134.8 mV | the same |
+| keeper_dynamic | at least 80% | 96.8%, D_sense of the AND cell at AB 01 | `candidates.py strobed --bench keeper` |
+| keeper_output | at most 10% | 0.23% | the same |
+| precharge_current2 | at most 100 nA | 11.6 nA | `candidates.py strobed --bench precharge` |
+| evaluate_current2 | at most 5 uA | 0.98 uA, AND cell at AB 11 | `candidates.py strobed --bench evaluate` |
+
+The 30 samples of `make window` (its own seeds, with the wiring) give a mean of 84.8 mV, a sigma of 15.6 mV and 38.1 mV of mean less three sigma on the AND margin, and 204.5 mV, 19.1 mV and 147.0 mV on the OR margin.
+
+At ff, 125 C, 1.95 V one run of the window bench's search found no initial operating point (ngspice: timestep too small at the initial timepoint), so the point gives no value, which `make window` counts as failing. An earlier version, whose latch outputs floated in precharge, failed the same way at ss, -40 C, 1.95 V, and holding the outputs high cured it there.
+
+`python -m study.window.strobe` runs vector 10 of both cells at all 45 points and both input timings, without wiring, and measures the strobe from the later of CLK and the input to the fall of strobe_bar, the replica gap (R_OR less R_AND) at the strobe and at the sense time, the largest move of X, R_AND and R_OR in the 1 ns after the strobe, and X less its own replica at the sense time. Every one of the 90 runs read the right function in both cells.
+
+| corner | strobe delay (ns) | least share of the gap at the strobe (%) | at | largest move after the strobe X, R_AND, R_OR (mV) | X less its own replica (mV) |
+|---|---|---|---|---|---|
+| tt | 1.37 to 2.46 | 96.3 | 27 C, 1.95 V, last input late | 256, 256, 247 | -4.4 to 3.0 |
+| ss | 1.63 to 3.07 | 96.7 | 125 C, 1.95 V, inputs before CLK | 261, 263, 230 | -6.7 to 3.7 |
+| ff | 1.18 to 2.11 | 94.2 | -40 C, 1.95 V, last input late | 267, 265, 254 | -1.5 to 4.0 |
+| sf | 1.37 to 2.60 | 90.8 | 125 C, 1.95 V, last input late | 260, 260, 248 | -3.6 to 4.0 |
+| fs | 1.35 to 2.45 | 99.2 | 125 C, 1.95 V, inputs before CLK | 306, 307, 283 | -5.2 to 1.6 |
+
+The strobe comes 1.18 ns to 3.07 ns after the later of CLK and the input, and the gap at the strobe is at least 90.8% of the gap at the sense time. The moves after the strobe come from the release of the reset and the latch's regeneration, after the decision. They are common to the three nodes within 25 mV, and X stays within 7 mV of its own replica at the sense time.
+
+With tails of 0.84/0.5 um (`candidates.py strobed_long_tails`), the margins at the 18 CI points fall to 50.9 mV (AND, sf, -40 C, 1.60 V) and 148.3 mV (OR, sf, 125 C, 1.60 V), and the delay rises to 4.71 ns.
+
+Run alone, ff, 125 C, 1.95 V holds with an AND margin of 113.9 mV, an OR margin of 202.0 mV and a delay of 1.82 ns (`make window` with `--processes ff --temperatures 125 --supplies 1.95 --samples 0`). `make window` runs the three supplies of a process and temperature in one ngspice process, and there the third of them found no initial operating point.
+
+### Choice
+
+The strobed latch with tails of 0.84/0.15 um is the third circuit. On the schematic it meets every row asked of it. The whole table holds at 44 points, and at the 45th, ff, 125 C, 1.95 V, it holds when run alone, while the grouped run found no initial operating point there; that point of `make window` stays open. Its 82 devices are 32 more than the drawn pair's 50, so drawing it needs the long devices and fingers of the generator, and its width is the open question of the drawing.
+
 ## Open
 
 | item | state | what it needs |
 |---|---|---|
-| window_and2_mismatch, window_or2_mismatch | fail, see Results | devices larger than a column takes, or folded devices |
+| window_and2_mismatch, window_or2_mismatch | fail on the drawn pair, see Results; the third circuit meets them on the schematic | the third circuit drawn, with long devices and fingers |
 | width | 61 sites, tapless; the case of `tests/test_tracks.py` that fits the widest cell between taps is a listed miss (expected failure) | a second n row or taps of its own |
-| keeper_dynamic | fails at 66.5%, see Keeper | a keeper on D, or a foot that waits until the replicas have separated |
+| keeper_dynamic | fails at 66.5% on the drawn pair, see Keeper; the third circuit meets it on the schematic | the third circuit drawn |
+| evaluate_current2 | 107.0 uA on the drawn pair, see Evaluate current; the third circuit meets it on the schematic | the third circuit drawn |
 | matched group | X, R_AND and R_OR carry different extracted capacitance (see Whole table), and the offset carries the difference | the placement work of the dense pair |
