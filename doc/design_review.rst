@@ -161,3 +161,8 @@ The severities are these.
      - weakens a figure
      - The schematic is sized for at least 25 mV on both margins, and the extracted cell is sampled again.
      - The third circuit gives 33.9 mV (AND) and 111.0 mV (OR) on the schematic (``study/window/candidates.py strobed --mismatch``). The extracted cell waits for the drawn pair (``pavise:spec:window_and2_mismatch``, ``pavise:spec:window_or2_mismatch``).
+   * - U1
+     - With the last input 36 ns after CLK, the candidate as first handed to the reviewer (pfet pairs of 2.0/0.5 um on tails of 0.42/1.0 um) resolved up to 19.0 ns after the strobe, so the OR cell's delay passed the 12 ns budget at 7 of the 45 points, up to 23.5 ns at sf, 125 C, 1.60 V.
+     - blocks function
+     - Pairs of 4.0/0.15 um on tails of 0.84/0.15 um, whose pfets conduct at the high levels of X at sf; a latch foot and high resting outputs in precharge.
+     - The reviewer's delay deck, run again on the chosen netlist, gives an OR delay of at most 4.03 ns (ss, -40 C, 1.60 V) over its 180 runs, the latch resolving within 0.98 ns of the strobe, the AND cell's Y under 0.40% of the supply at 10 and 01, and vector 11 with B late rising within 0.31 ns of B. ``make window`` on the chosen netlist holds the stage delay at 3.93 ns or less at the 44 points that give a value (``doc/window.md``, "Third circuit").

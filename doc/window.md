@@ -456,6 +456,12 @@ With tails of 0.84/0.5 um (`candidates.py strobed_long_tails`), the margins at t
 
 Run alone, ff, 125 C, 1.95 V holds with an AND margin of 113.9 mV, an OR margin of 202.0 mV and a delay of 1.82 ns (`make window` with `--processes ff --temperatures 125 --supplies 1.95 --samples 0`). `make window` runs the three supplies of a process and temperature in one ngspice process, and there the third of them found no initial operating point.
 
+### Review
+
+One reviewer who had no part in the circuit was given the architecture's section on the gate, the third review round, the locked rows and the candidate, and tried to break it with decks of its own (scratch runs, not kept). It worked on the candidate as it stood at 15:54 on 2026-12-21, with pfet pairs of 2.0/0.5 um on tails of 0.42/1.0 um, no latch foot and floating outputs in precharge, and its closing report had not arrived when this study closed. Its decks found one fault, U1 in the design review table: with the last input 36 ns after CLK that latch resolved up to 19.0 ns after the strobe, and the OR cell's delay passed the 12 ns budget at 7 of the 45 points, up to 23.5 ns at sf, 125 C, 1.60 V. The chosen circuit was changed for the same reason before the report (see the table of what was tried). The reviewer's delay deck, run again on the chosen netlist at all 45 points with both timings, gives an OR delay of at most 4.03 ns (ss, -40 C, 1.60 V) over its 180 runs, the latch resolving within 0.98 ns of the strobe, the AND cell's Y under 0.40% of the supply at 10 and 01, and vector 11 with B late rising within 0.31 ns of B.
+
+Its other decks held on that candidate: a triangular pulse of 40% of the supply on every low input kept Y under 0.3% of the supply at ff, fs and tt (60% read 1, three times the specification's pulse); CLK and the late input slowed to 30 ns edges kept Y under 0.3%; vector 11 with B anywhere from 0.5 ns before to 2 ns after the strobe rose in 0.18 ns to 0.22 ns from B; and a 500 ns evaluate at ff, sf and fs, 125 C, kept both cells' readings.
+
 ### Choice
 
 The strobed latch with tails of 0.84/0.15 um is the third circuit. On the schematic it meets every row asked of it. The whole table holds at 44 points, and at the 45th, ff, 125 C, 1.95 V, it holds when run alone, while the grouped run found no initial operating point there; that point of `make window` stays open. Its 82 devices are 32 more than the drawn pair's 50, so drawing it needs the long devices and fingers of the generator, and its width is the open question of the drawing.
