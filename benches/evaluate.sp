@@ -66,8 +66,10 @@ foreach vector 0 1 2 3
   tran 0.1n $&tend 0 1n
   let const.reached = vecmax(time)
   if reached lt tend*0.999
+    if failed eq 0
+      set problem = "the run of vector $vector stopped early"
+    end
     let const.failed = 1
-    set problem = "the run of vector $vector stopped early"
   else
     foreach cell 0 1
       set name = and
@@ -105,8 +107,10 @@ if failed eq 0
     set problem = "the supply of the and cell carries no charge in precharge"
   end
   if or_precharge lt precharge_floor
+    if failed eq 0
+      set problem = "the supply of the or cell carries no charge in precharge"
+    end
     let const.failed = 1
-    set problem = "the supply of the or cell carries no charge in precharge"
   end
 end
 

@@ -91,7 +91,7 @@ def deck(title, models, seed, points, parameters, netlists, cells, circuit, cont
     return "\n".join(lines)
 
 
-def parse(output, count):
+def parse(output, count, figures=FIGURES):
     """Figures and worst line of each point, in the order run."""
     results = [None] * count
     current = None
@@ -106,7 +106,7 @@ def parse(output, count):
         if current is None:
             continue
         figure = re.match(r"^(\w+) = (\S+)\s*$", line)
-        if figure and figure.group(1) in FIGURES:
+        if figure and figure.group(1) in figures:
             try:
                 results[current][figure.group(1)] = float(figure.group(2))
             except ValueError:
@@ -118,14 +118,14 @@ def parse(output, count):
     return results
 
 
-def run_group(folder, text, count):
+def run_group(folder, text, count, figures=FIGURES):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "window.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "window.log").write_text(output)
-    results = parse(output, count)
+    results = parse(output, count, figures)
     for index, point in enumerate(results):
         if point is None:
             results[index] = {"errors": [f"ngspice exited {result.returncode} before the point ran"]}
@@ -164,12 +164,19 @@ def capacitances(netlists, cells):
     return found
 
 
-def judge(point, spec):
-    """Reasons a point fails, empty if it holds."""
+def gaps(point, figures=FIGURES):
+    """Errors of a point and the figures it lacks, empty if it gave every figure."""
     reasons = list(point.get("errors", []))
-    missing = [name for name in FIGURES if name not in point]
+    missing = [name for name in figures if name not in point]
     if missing:
         reasons.append("no value for " + ", ".join(missing))
+    return reasons
+
+
+def judge(point, spec):
+    """Reasons a point fails, empty if it holds."""
+    reasons = gaps(point)
+    if any(name not in point for name in FIGURES):
         return reasons
     if point["and2_margin_mv"] < spec["and_min"]:
         reasons.append(f"AND margin {point['and2_margin_mv']:.1f} mV under {spec['and_min']} mV")
@@ -190,6 +197,27 @@ def summary(samples, key):
     deviation = statistics.stdev(values)
     return {"worst_seed": worst_seed, "worst": worst, "best": max(values), "mean": mean,
             "deviation": deviation, "bound": mean - 3 * deviation}
+
+
+def point_groups(processes, temperatures, supplies, parameters):
+    """One ngspice process for each point. Loading the models takes under a second against half a minute for
+    a point, and the third supply of a grouped run has failed to start its transient where the same point
+    run alone did not."""
+    return [(f"{process}_{temperature}_{supply}", process, None, [(temperature, supply)], parameters)
+            for process in processes for temperature in temperatures for supply in supplies]
+
+
+def run_groups(groups, title, netlists, cells, circuit, control, options, out, jobs, figures=FIGURES):
+    """Results of every group, each in a folder of its own under out."""
+    models = {section: kit.models(section) for section in {group[1] for group in groups}}
+
+    def work(group):
+        name, section, seed, points, parameters = group
+        text = deck(title, models[section], seed, points, parameters, netlists, cells, circuit, control, options)
+        return run_group(out / name, text, len(points), figures)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(work, groups))
 
 
 def main(argv=None):
@@ -223,35 +251,22 @@ def main(argv=None):
                     if arguments.temperatures is None or value in arguments.temperatures]
     supplies = [value for value in spec["supplies"] if arguments.supplies is None or value in arguments.supplies]
     samples = spec["samples"] if arguments.samples is None else arguments.samples
-    groups = []
-    for process in processes:
-        for temperature in temperatures:
-            points = [(temperature, supply) for supply in supplies]
-            if points:
-                groups.append((f"{process}_{temperature}", process, None, points, spec["parameters"]))
+    groups = point_groups(processes, temperatures, supplies, spec["parameters"])
     if not groups and not samples:
         print("window: no point to run", file=sys.stderr)
         return 1
+    # samples last, so that they fill the cores at the end
     sample_corner = spec["sample_corner"]
     for seed in range(1, samples + 1):
         points = [(sample_corner["temp"], sample_corner["vdd"])]
         groups.append((f"sample_{seed}", f"{sample_corner['process']}_mm", seed, points, spec["sample_parameters"]))
 
     try:
-        models = {section: kit.models(section) for section in {group[1] for group in groups}}
+        outcomes = run_groups(groups, title, arguments.netlists, cells, circuit, control, options, arguments.out,
+                              arguments.jobs)
     except kit.KitError as error:
         print(f"window: {error}", file=sys.stderr)
         return 1
-
-    # the three-point groups go first, so that the samples fill the cores at the end
-    def work(group):
-        name, section, seed, points, parameters = group
-        text = deck(title, models[section], seed, points, parameters, arguments.netlists, cells, circuit, control,
-                    options)
-        return run_group(arguments.out / name, text, len(points))
-
-    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        outcomes = list(pool.map(work, groups))
 
     failures = 0
     print("| process | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | AND offset (mV) | OR offset (mV) "

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found R1 to R13 in its first round and R14 to R18 in its second, on the replica comparator. A second reading of the plan and the specification, without simulation, found S1 to S3. The third round, on the strobed latch, found T1 to T5, and the review of the third circuit's candidate found U1 onwards. Each finding is one row below. The last column names what covers it in the repository today: a test, a check of ``signoff`` in the run of ``bash .ci/run``, or a row of ``signoff/pending`` that stays until the part that answers it lands.
+The design review of the architecture found R1 to R13 in its first round and R14 to R18 in its second, on the replica comparator. A second reading of the plan and the specification, without simulation, found S1 to S3. The third round, on the strobed latch, found T1 to T5, and the review of the third circuit's candidate found U1 to U4. Each finding is one row below. The last column names what covers it in the repository today: a test, a check of ``signoff`` in the run of ``bash .ci/run``, or a row of ``signoff/pending`` that stays until the part that answers it lands.
 
 The severities are these.
 
@@ -160,9 +160,24 @@ The severities are these.
      - Mean less three sigma of +6 mV over 30 samples is within the 12.6 mV draw noise of the figure.
      - weakens a figure
      - The schematic is sized for at least 25 mV on both margins, and the extracted cell is sampled again.
-     - The third circuit gives 33.9 mV (AND) and 111.0 mV (OR) on the schematic (``study/window/candidates.py strobed --mismatch``). The extracted cell waits for the drawn pair (``pavise:spec:window_and2_mismatch``, ``pavise:spec:window_or2_mismatch``).
+     - The third circuit meets 25 mV on both margins on the schematic, in signoff's 30 samples (``study/window/candidates.py strobed --mismatch``) and in ``make window``'s own (``doc/window.md``, "Third circuit"). The extracted cell waits for the drawn pair (``pavise:spec:window_and2_mismatch``, ``pavise:spec:window_or2_mismatch``).
    * - U1
      - With the last input 36 ns after CLK, the candidate as first handed to the reviewer (pfet pairs of 2.0/0.5 um on tails of 0.42/1.0 um) resolved up to 19.0 ns after the strobe, so the OR cell's delay passed the 12 ns budget at 7 of the 45 points, up to 23.5 ns at sf, 125 C, 1.60 V.
      - blocks function
      - Pairs of 4.0/0.15 um on tails of 0.84/0.15 um, whose pfets conduct at the high levels of X at sf; a latch foot and high resting outputs in precharge.
-     - The reviewer's delay deck, run again on the chosen netlist, gives an OR delay of at most 4.03 ns (ss, -40 C, 1.60 V) over its 180 runs, the latch resolving within 0.98 ns of the strobe, the AND cell's Y under 0.40% of the supply at 10 and 01, and vector 11 with B late rising within 0.31 ns of B. ``make window`` on the chosen netlist holds the stage delay at 3.93 ns or less at the 44 points that give a value (``doc/window.md``, "Third circuit").
+     - The reviewer's delay deck, run again on the chosen netlist, gives an OR delay of at most 4.03 ns (ss, -40 C, 1.60 V) over its 180 runs, the latch resolving within 0.98 ns of the strobe, the AND cell's Y under 0.40% of the supply at 10 and 01, and vector 11 with B late rising within 0.31 ns of B. ``make window``'s command on the chosen netlist holds every one of the 45 points, with a stage delay of at most 3.93 ns (``doc/window.md``, "Third circuit").
+   * - U2
+     - With the last input 36 ns after CLK at ff, 125 C, 1.95 V, the reviewed candidate's latch stalled at the high levels of X and drew a mean of 15.6 uA (AND) and 6.5 uA (OR) over the 500 ns evaluate, where row evaluate_current2 allows 5 uA.
+     - blocks function
+     - As U1: pairs that conduct at the high levels of X, so that the latch resolves, and inner nodes that rest high, so that the pairs carry current only from the fall of hold to the strobe.
+     - ``study/window/review.py stall`` runs the evaluate bench on the chosen schematic at all 45 points, with the inputs before CLK and 36 ns after it (``doc/window.md``, "Review"). Row evaluate_current2 runs in signoff on the drawn pair and is pending (``pavise:spec:evaluate_current2``).
+   * - U3
+     - The precharge bench solves its state with ``op``. For the reviewed candidate, whose latch outputs floated in precharge, 47 of 360 solutions (45 points, four vectors, two cells) landed on the latch's metastable point and read 237 nA to 34.5 uA, so the figure depended on where the solver started.
+     - weakens a figure
+     - The latch's outputs rest high through pfet_01v8_hvt devices in precharge and its foot is off, so the precharge state has one solution.
+     - ``study/window/review.py precharge`` solves each of the 360 states at DC and again late in a 2 ms precharge that follows an evaluate of the same vector, on the chosen schematic (``doc/window.md``, "Review").
+   * - U4
+     - The window bench raises an input 8 ns before CLK or 36 ns after it, never with CLK. At ff, 125 C, 1.95 V the reviewed candidate's AND margin fell from 76.7 mV with A 8 ns before CLK to 48.1 mV with A 50 ps before CLK, and with A at CLK its latch stalled.
+     - hides a fault
+     - The window rows keep the two input timings of the architecture. The study runs the late input from 0.2 ns before CLK to 0.2 ns after it, and on edges of 0.5 ns and 2 ns, at every point of the window.
+     - ``study/window/review.py arrival`` on the chosen schematic (``doc/window.md``, "Review"). The drawn third pair is not run yet; the same command takes its extracted netlists with ``--netlists build/extracted``.

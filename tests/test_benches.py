@@ -36,16 +36,55 @@ def behaviour(name, level_a, level_b, threshold, x_node="x"):
 
 
 def run(deck, cells, parameters):
+    text = (ROOT / "benches" / deck).read_text()
+    title, rest = text.split("\n", 1)
+    # ngspice takes the last .param of a name, so the test's values go after the deck's own defaults
+    control = re.search(r"^\.control\s*$", rest, flags=re.M | re.I)
+    if not control:
+        raise ValueError(f"{deck}: no .control line to put the test's parameters before")
+    body, commands = rest[:control.start()], rest[control.start():]
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "run.sp"
-        text = (ROOT / "benches" / deck).read_text()
-        title, rest = text.split("\n", 1)
-        path.write_text(title + "\n" + configuration.spice_options() + "\n" + parameters + cells + rest)
+        path.write_text(title + "\n" + configuration.spice_options() + "\n" + cells + body + parameters + commands)
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
                                 timeout=600)
     output = result.stdout + result.stderr
     values = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-0-9.eE+]+)\s*$", output, flags=re.M)}
     return values, output
+
+
+# a deck with its own defaults, one of which the test overrides
+DEFAULTS = """defaults
+.param vdd=1.0 load_ff=2
+.csparam supply={vdd}
+.csparam load={load_ff}
+v1 a 0 {vdd}
+r1 a 0 1k
+.control
+set num_threads=1
+op
+echo "supply = $&supply"
+echo "load = $&load"
+.endc
+.end
+"""
+
+
+class Run(unittest.TestCase):
+    def run_deck(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "deck.sp"
+            path.write_text(text)
+            return run(str(path), "", f".param vdd={SUPPLY}\n")
+
+    def test_parameters_override_the_decks_defaults(self):
+        values, _ = self.run_deck(DEFAULTS)
+        self.assertEqual(values, {"supply": SUPPLY, "load": 2})
+
+    def test_deck_without_control_fails(self):
+        without = DEFAULTS.replace(".control\n", "").replace(".endc\n", "")
+        with self.assertRaisesRegex(ValueError, r"deck\.sp: no \.control line"):
+            self.run_deck(without)
 
 
 def window(and_cell, or_cell):

@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 import unittest
 
@@ -75,6 +76,9 @@ DECAY_TOLERANCE = 1e-3
 # ngspice can't take the root past 200 ns, so the run ends there
 STOP = "bstop stop VGND V = sqrt(200e-9 - time)\nrstop stop VGND 1k"
 
+# the same root, taken only while A is high, stops the runs of vectors 10 and 11 alone
+STOP_WITH_A = "bstop stop VGND V = sqrt(200e-9 - time*v(a_high))\nrstop stop VGND 1k"
+
 # reltol on the switch level v(on) and the six digits that echo prints
 TOLERANCE = 1e-4
 
@@ -91,6 +95,7 @@ class EvaluateBench(unittest.TestCase):
             "vector_10": pair(2.0, (1.0, 4.5, 2.0, 3.0)),
             "decay": cell(AND, DECAY_EXPRESSION, precharge_ua=DECAY_PRECHARGE_UA) + cell(OR, amps(1.0)),
             "stops_early": cell(AND, amps(3.0)) + cell(OR, amps(3.0), extra=STOP),
+            "stops_early_with_a": cell(AND, amps(3.0)) + cell(OR, amps(3.0), extra=STOP_WITH_A),
             "unreadable": cell(AND, amps(3.0)) + cell(OR, amps(3.0), ports="A B CLK VGND VPWR Y"),
             "not_fed": cell(AND, amps(3.0)) + cell(OR, amps(3.0), fed=False),
         }
@@ -135,6 +140,12 @@ class EvaluateBench(unittest.TestCase):
     def test_run_that_stops_early_gives_no_figure(self):
         values, output = self.runs["stops_early"]
         self.assertRegex(output, r"(?m)^Error: the run of vector \d stopped early")
+        self.assertEqual([name for name in values if name.startswith("camo2_")], [])
+
+    def test_error_names_the_first_run_that_stops_early(self):
+        values, output = self.runs["stops_early_with_a"]
+        self.assertEqual(output.count("tran simulation(s) aborted"), 2)
+        self.assertEqual(re.findall(r"(?m)^Error: the run of vector (\d) stopped early$", output), ["1"])
         self.assertEqual([name for name in values if name.startswith("camo2_")], [])
 
     def test_unreadable_cell_gives_no_figure(self):

@@ -108,16 +108,22 @@ def netlist(name, camo, comparator, length=0.15, extra="", held=()):
     return "\n".join(lines)
 
 
+def cell_netlists(candidate):
+    settings = dict(CANDIDATES[candidate])
+    build = settings.pop("builder", netlist)
+    settings.pop("dynamic_nodes", None)
+    return {cell: build(cell, camo, **settings)
+            for cell, camo in (("pavise_camo_and2_1", NFET), ("pavise_camo_or2_1", LVT))}
+
+
 def workspace(candidate, run="window"):
     folder = ROOT / "build" / "candidates" / candidate / run
     shutil.rmtree(folder, ignore_errors=True)
     for part in ["signoff", "benches", "cells", "lef"]:
         shutil.copytree(ROOT / part, folder / part)
-    settings = dict(CANDIDATES[candidate])
-    build = settings.pop("builder", netlist)
-    nodes = settings.pop("dynamic_nodes", None)
-    for cell, camo in (("pavise_camo_and2_1", NFET), ("pavise_camo_or2_1", LVT)):
-        (folder / "cells" / cell / f"{cell}.cdl").write_text(build(cell, camo, **settings))
+    for cell, text in cell_netlists(candidate).items():
+        (folder / "cells" / cell / f"{cell}.cdl").write_text(text)
+    nodes = CANDIDATES[candidate].get("dynamic_nodes")
     if nodes:
         keeper = folder / "benches" / "keeper.sp"
         text = keeper.read_text()
@@ -129,12 +135,8 @@ def workspace(candidate, run="window"):
 
 def write_netlists(candidate, folder):
     """The candidate's cells as make window reads them, with estimated wiring on X, R_AND and R_OR."""
-    settings = dict(CANDIDATES[candidate])
-    build = settings.pop("builder", netlist)
-    settings.pop("dynamic_nodes", None)
     folder.mkdir(parents=True, exist_ok=True)
-    for cell, camo in (("pavise_camo_and2_1", NFET), ("pavise_camo_or2_1", LVT)):
-        text = build(cell, camo, **settings)
+    for cell, text in cell_netlists(candidate).items():
         wiring = "".join(f"Cwire_{node.lower()} {node} VGND {WIRING_FF}e-15\n" for node in ("X", "R_AND", "R_OR"))
         (folder / f"{cell}.spice").write_text(text.replace(".ends", wiring + ".ends"))
 

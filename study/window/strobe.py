@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 from pavise import configuration, kit
-from study.window import strobed
+from study.window import sizing, strobed
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -74,22 +74,20 @@ echo "and y_max = $&and_y_max"
 .end
 """
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
 
 def run_point(folder, netlist, process, temperature, supply, timing):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "netlist.spice").write_text(netlist)
     (folder / "corner.spice").write_text(f"{kit.models(process)}\n{configuration.spice_options()}\n"
                                          f".temp {temperature}\n.param vdd={supply}\n")
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(sizing.SPICEINIT)
     input_ns = 2 if timing == 0 else CLOCK_NS + LATE_NS
     start = max(CLOCK_NS, input_ns)
     (folder / "run.sp").write_text(DECK.format(clock=CLOCK_NS, clock_top=CLOCK_NS + 0.1, input=input_ns,
                                                input_top=input_ns + 0.1, end=start + EVALUATE_NS, supply=supply,
                                                start=start, sense=SENSE_NS,
                                                echoes="\n".join(f'  echo "$cell {name} = $&{name}"' for name in FIGURES)))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     values = {}
     for cell, name, value in re.findall(r"^(and|or) (\w+) = (\S+)$", result.stdout, flags=re.M):

@@ -120,6 +120,7 @@ The inverter, latch and clock gate are at most 17 sites wide, so they fit in eve
 | `make block-sta` | times the block's two races with OpenSTA at the three Liberty corners, prints the slack and worst path of each, and fails on a slack that is not positive or a race that STA does not time |
 | `make block-sta-routed` | the same on the routed netlist with the SPEF of its wires, and fails unless the SPEF annotates every driver |
 | `$PYTHON_EXE -m study.window.candidates NAME` | runs the window bench on the schematic of a comparator candidate of the window study (`doc/window.md`) |
+| `$PYTHON_EXE -m study.window.review CASE` | runs a case of the third circuit's review (arrival, stall or precharge) at all 45 points of the window, on a candidate's schematic (`--candidate`, default strobed) or on netlists in a folder (`--netlists`), and prints its table (`doc/window.md`, "Review") |
 
 ## Repository
 

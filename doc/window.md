@@ -1,6 +1,6 @@
 # Window study
 
-The camouflaged pair must read AND with nfet_01v8 pass devices and OR with nfet_01v8_lvt at every corner, temperature and supply. This study records the circuit chosen for pavise_camo_and2_1 and pavise_camo_or2_1, its results, and the candidates before it. The quantities (margins, offset, stage delay, input timing) are those of the architecture's section "Switching window". Every simulation below runs at `.option reltol=1e-5`.
+The camouflaged pair must read AND with nfet_01v8 pass devices and OR with nfet_01v8_lvt at every corner, temperature and supply. The margins, offset, stage delay and input timings are those of the architecture's section "Switching window", and every simulation below runs at `.option reltol=1e-5`.
 
 ## Circuit
 
@@ -128,9 +128,9 @@ Its fs failures came from the wiring. In its extracted netlist input A coupled 1
 
 ## Whole table
 
-`make window` (`checks/window.py`) runs `benches/window.sp` at every point of the specification on the netlists that `signoff extract` writes, in the project's own ngspice runs at reltol 1e-5. It reads the corners, temperatures, supplies, sample count and limits from `signoff/pavise.limits.toml`. One ngspice process covers the three supplies of one process and temperature, changing the supply with `alterparam` and setting the temperature again after each `reset`, because `reset` puts back the deck's own. Each of the 30 mismatch samples (tt_mm models, seeds 1 to 30, tt_025C_1v80) takes a process of its own, since a process keeps its mismatch draw. The command prints the table, the worst vector and timing of each figure, the spread of the samples and the extracted capacitance of X, R_AND and R_OR, and exits non-zero on a margin under the rows' 1 mV, a delay over the 12 ns stage budget, or a point or sample that gave no value.
+`make window` (`checks/window.py`) runs `benches/window.sp` at every point of the specification on the netlists that `signoff extract` writes, in the project's own ngspice runs at reltol 1e-5. It reads the corners, temperatures, supplies, sample count and limits from `signoff/pavise.limits.toml`. Each point and each of the 30 mismatch samples (tt_mm models, seeds 1 to 30, tt_025C_1v80) takes an ngspice process of its own. The command ran the three supplies of a process and temperature in one process until 2026-12-21, changing the supply with `alterparam` and setting the temperature again after each `reset`. On the third circuit such a grouped run twice failed to start the transient at its third point (timestep too small at the initial timepoint), where the same point run alone held, and loading the models takes under a second against about half a minute for a point. The command prints the table, the worst vector and timing of each figure, the spread of the samples and the extracted capacitance of X, R_AND and R_OR, and exits non-zero on a margin under the rows' 1 mV, a delay over the 12 ns stage budget, or a point or sample that gave no value.
 
-`tests/test_window.py` checks the limits just inside and past each bound, a point with no value or an error, garbled and missing ngspice output, the worst sample in both orders, the spread and the capacitance sums against hand calculations, and that the second point of a process equals the same point run alone on behavioural cells whose levels move with temperature and supply. `tests/test_window_signoff.py` runs sf at 27 C with 1.60 V and then 1.80 V in one process and compares the 1.80 V point with signoff's spec figure there, within 2 mV and 0.1 ns. CI runs it after signoff as the stage signoff-tests.
+`tests/test_window.py` checks the limits just inside and past each bound, a point with no value or an error, garbled and missing ngspice output, the worst sample in both orders, the spread and the capacitance sums against hand calculations, and that the second point of a process equals the same point run alone on behavioural cells whose levels move with temperature and supply. `tests/test_window_signoff.py` runs sf at 27 C and 1.80 V and compares the point with signoff's spec figure there, within 2 mV and 0.1 ns. CI runs it after signoff as the stage signoff-tests.
 
 The run of `make window` of 2026-12-20 on the extracted netlists of the layout above (45 processes on 7 jobs, 713 s beside a CI run) held at every point. At 1.80 V:
 
@@ -428,7 +428,7 @@ Every figure below is from the schematic of 2026-12-21, with the netlist that `s
 | window_and2 | at least 1 mV at the 18 CI points | 53.1 mV (sf, -40 C, 1.60 V) | `candidates.py strobed` |
 | window_or2 | at least 1 mV at the 18 CI points | 153.1 mV (sf, 125 C, 1.60 V) | `candidates.py strobed` |
 | stage_delay2 | at most 12 ns | 3.93 ns (sf, -40 C, 1.60 V) | `candidates.py strobed` |
-| whole window, 45 points | both margins at least 1 mV, delay at most 12 ns | 44 points hold; AND at least 61.4 mV (sf, -40 C, 1.60 V), OR at least 164.4 mV (fs, 125 C, 1.60 V), delay at most 3.93 ns (ss, -40 C, 1.60 V); ff, 125 C, 1.95 V gives no value | `make window` on the netlists of `candidates.py strobed --netlists`, 10 fF on X, R_AND and R_OR |
+| whole window, 45 points | both margins at least 1 mV, delay at most 12 ns | every point holds; AND at least 61.4 mV (sf, -40 C, 1.60 V), OR at least 164.4 mV (fs, 125 C, 1.60 V), delay at most 3.93 ns (ss, -40 C, 1.60 V) | `python -m checks.window --netlists DIR` (`make window`'s command) on the netlists of `candidates.py strobed --netlists DIR`, 10 fF on X, R_AND and R_OR |
 | window_and2_mismatch | mean less three sigma at least 1 mV (25 mV asked of the schematic) | mean 80.1, sigma 16.3, 31.1 mV | `candidates.py strobed --mismatch` (signoff's 30 samples) |
 | window_or2_mismatch | the same | mean 173.7, sigma 13.0, 134.8 mV | the same |
 | keeper_dynamic | at least 80% | 96.8%, D_sense of the AND cell at AB 01 | `candidates.py strobed --bench keeper` |
@@ -436,9 +436,59 @@ Every figure below is from the schematic of 2026-12-21, with the netlist that `s
 | precharge_current2 | at most 100 nA | 11.6 nA | `candidates.py strobed --bench precharge` |
 | evaluate_current2 | at most 5 uA | 0.98 uA, AND cell at AB 11 | `candidates.py strobed --bench evaluate` |
 
-The 30 samples of `make window` (its own seeds, with the wiring) give a mean of 84.8 mV, a sigma of 15.6 mV and 38.1 mV of mean less three sigma on the AND margin, and 204.5 mV, 19.1 mV and 147.0 mV on the OR margin.
+The whole table of that run (2026-12-21, 75 ngspice processes in 265 s on 7 jobs):
 
-At ff, 125 C, 1.95 V one run of the window bench's search found no initial operating point (ngspice: timestep too small at the initial timepoint), so the point gives no value, which `make window` counts as failing. An earlier version, whose latch outputs floated in precharge, failed the same way at ss, -40 C, 1.95 V, and holding the outputs high cured it there.
+| process | temp (C) | vdd (V) | AND margin (mV) | OR margin (mV) | offset AND, OR (mV) | delay (ns) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 1.60 | 69.1 | 183.6 | -67.2, -60.4 | 3.18 |
+| tt | -40 | 1.80 | 79.1 | 204.0 | -35.6, -63.0 | 2.23 |
+| tt | -40 | 1.95 | 82.9 | 207.8 | -47.4, -45.6 | 1.83 |
+| tt | 27 | 1.60 | 78.9 | 183.3 | -56.3, -52.9 | 3.13 |
+| tt | 27 | 1.80 | 87.0 | 207.0 | -28.4, -54.6 | 2.34 |
+| tt | 27 | 1.95 | 90.8 | 203.9 | -39.0, -38.2 | 1.97 |
+| tt | 125 | 1.60 | 90.8 | 183.4 | -16.5, -46.0 | 3.04 |
+| tt | 125 | 1.80 | 98.7 | 210.8 | -20.0, -43.7 | 2.43 |
+| tt | 125 | 1.95 | 103.4 | 204.9 | -28.3, -28.7 | 2.13 |
+| ss | -40 | 1.60 | 65.2 | 169.7 | -55.5, -52.9 | 3.93 |
+| ss | -40 | 1.80 | 68.2 | 188.1 | -70.9, -56.4 | 2.69 |
+| ss | -40 | 1.95 | 77.4 | 205.9 | -40.0, -43.9 | 2.21 |
+| ss | 27 | 1.60 | 72.1 | 168.6 | -24.7, -46.9 | 3.83 |
+| ss | 27 | 1.80 | 77.9 | 190.6 | -61.5, -50.3 | 2.82 |
+| ss | 27 | 1.95 | 85.1 | 217.6 | -35.2, -37.5 | 2.39 |
+| ss | 125 | 1.60 | 82.0 | 169.0 | -17.3, -42.7 | 3.69 |
+| ss | 125 | 1.80 | 90.7 | 193.7 | -20.4, -45.6 | 2.92 |
+| ss | 125 | 1.95 | 95.8 | 221.0 | -26.9, -45.5 | 2.57 |
+| ff | -40 | 1.60 | 77.0 | 197.6 | -63.9, -52.2 | 2.63 |
+| ff | -40 | 1.80 | 86.9 | 210.7 | -39.0, -47.2 | 1.87 |
+| ff | -40 | 1.95 | 89.5 | 216.6 | -54.3, -47.6 | 1.56 |
+| ff | 27 | 1.60 | 87.7 | 197.8 | -57.1, -54.9 | 2.60 |
+| ff | 27 | 1.80 | 96.2 | 205.9 | -31.9, -40.2 | 1.96 |
+| ff | 27 | 1.95 | 99.3 | 209.8 | -45.5, -39.3 | 1.68 |
+| ff | 125 | 1.60 | 101.6 | 198.9 | -14.7, -44.5 | 2.56 |
+| ff | 125 | 1.80 | 109.8 | 208.8 | -19.1, -30.9 | 2.06 |
+| ff | 125 | 1.95 | 113.9 | 202.0 | -27.9, -28.0 | 1.82 |
+| sf | -40 | 1.60 | 61.4 | 200.0 | -59.2, -55.6 | 3.70 |
+| sf | -40 | 1.80 | 65.1 | 210.8 | -74.9, -58.7 | 2.45 |
+| sf | -40 | 1.95 | 65.6 | 221.5 | -94.4, -58.8 | 2.00 |
+| sf | 27 | 1.60 | 71.4 | 190.2 | -47.9, -46.6 | 3.44 |
+| sf | 27 | 1.80 | 75.4 | 201.0 | -64.0, -50.1 | 2.49 |
+| sf | 27 | 1.95 | 75.9 | 211.7 | -83.8, -50.8 | 2.10 |
+| sf | 125 | 1.60 | 84.2 | 185.4 | -33.2, -36.3 | 3.19 |
+| sf | 125 | 1.80 | 89.3 | 189.3 | -45.0, -35.1 | 2.51 |
+| sf | 125 | 1.95 | 91.3 | 197.1 | -63.9, -34.6 | 2.21 |
+| fs | -40 | 1.60 | 80.9 | 172.8 | -17.9, -50.0 | 2.84 |
+| fs | -40 | 1.80 | 87.7 | 183.0 | -54.9, -48.2 | 2.05 |
+| fs | -40 | 1.95 | 91.7 | 201.0 | -61.8, -53.5 | 1.72 |
+| fs | 27 | 1.60 | 87.9 | 168.2 | -11.2, -42.7 | 2.89 |
+| fs | 27 | 1.80 | 95.6 | 183.9 | -9.7, -44.5 | 2.20 |
+| fs | 27 | 1.95 | 101.4 | 203.6 | -51.9, -50.0 | 1.89 |
+| fs | 125 | 1.60 | 97.8 | 164.4 | -6.1, -34.8 | 2.92 |
+| fs | 125 | 1.80 | 106.5 | 184.1 | -3.7, -38.4 | 2.35 |
+| fs | 125 | 1.95 | 112.4 | 204.9 | -6.7, -43.1 | 2.07 |
+
+The 30 samples of the same run (its own seeds, with the wiring) give a mean of 84.8 mV, a sigma of 15.6 mV and 38.1 mV of mean less three sigma on the AND margin, and 204.5 mV, 19.1 mV and 147.0 mV on the OR margin.
+
+An earlier run of the table, which ran the three supplies of a process and temperature in one ngspice process, found no initial operating point at ff, 125 C, 1.95 V (timestep too small at the initial timepoint). That group held in eight later runs of the same netlists. The same failure came at tt, -40 C, 1.95 V, the third point of a grouped run of the review's arrival case with the late input 0.2 ns before CLK, where the point held alone and as the second point after 1.80 V. `make window` therefore gives every point a process of its own (see Whole table). A version whose latch outputs floated in precharge failed in the same way at ss, -40 C, 1.95 V, and holding the outputs high cured it there.
 
 `python -m study.window.strobe` runs vector 10 of both cells at all 45 points and both input timings, without wiring, and measures the strobe from the later of CLK and the input to the fall of strobe_bar, the replica gap (R_OR less R_AND) at the strobe and at the sense time, the largest move of X, R_AND and R_OR in the 1 ns after the strobe, and X less its own replica at the sense time. Every one of the 90 runs read the right function in both cells.
 
@@ -454,24 +504,56 @@ The strobe comes 1.18 ns to 3.07 ns after the later of CLK and the input, and th
 
 With tails of 0.84/0.5 um (`candidates.py strobed_long_tails`), the margins at the 18 CI points fall to 50.9 mV (AND, sf, -40 C, 1.60 V) and 148.3 mV (OR, sf, 125 C, 1.60 V), and the delay rises to 4.71 ns.
 
-Run alone, ff, 125 C, 1.95 V holds with an AND margin of 113.9 mV, an OR margin of 202.0 mV and a delay of 1.82 ns (`make window` with `--processes ff --temperatures 125 --supplies 1.95 --samples 0`). `make window` runs the three supplies of a process and temperature in one ngspice process, and there the third of them found no initial operating point.
-
 ### Review
 
-One reviewer who had no part in the circuit was given the architecture's section on the gate, the third review round, the locked rows and the candidate, and tried to break it with decks of its own (scratch runs, not kept). It worked on the candidate as it stood at 15:54 on 2026-12-21, with pfet pairs of 2.0/0.5 um on tails of 0.42/1.0 um, no latch foot and floating outputs in precharge, and its closing report had not arrived when this study closed. Its decks found one fault, U1 in the design review table: with the last input 36 ns after CLK that latch resolved up to 19.0 ns after the strobe, and the OR cell's delay passed the 12 ns budget at 7 of the 45 points, up to 23.5 ns at sf, 125 C, 1.60 V. The chosen circuit was changed for the same reason before the report (see the table of what was tried). The reviewer's delay deck, run again on the chosen netlist at all 45 points with both timings, gives an OR delay of at most 4.03 ns (ss, -40 C, 1.60 V) over its 180 runs, the latch resolving within 0.98 ns of the strobe, the AND cell's Y under 0.40% of the supply at 10 and 01, and vector 11 with B late rising within 0.31 ns of B.
+One reviewer who had no part in the circuit was given the architecture's section on the gate, the third review round, the locked rows and the candidate, and tried to break it with decks of its own, which are not kept. It worked on the candidate as it stood at 15:54 on 2026-12-21, with pfet pairs of 2.0/0.5 um on tails of 0.42/1.0 um, no latch foot and latch outputs that floated in precharge. The chosen circuit differs in those parts (see the table of what was tried). The review found four faults, U1 to U4 in the design review table, and each was run again on the chosen schematic.
 
-Its other decks held on that candidate: a triangular pulse of 40% of the supply on every low input kept Y under 0.3% of the supply at ff, fs and tt (60% read 1, three times the specification's pulse); CLK and the late input slowed to 30 ns edges kept Y under 0.3%; vector 11 with B anywhere from 0.5 ns before to 2 ns after the strobe rose in 0.18 ns to 0.22 ns from B; and a 500 ns evaluate at ff, sf and fs, 125 C, kept both cells' readings.
+| finding | reviewed candidate | chosen circuit | run |
+|---|---|---|---|
+| U1, a late input leaves the latch slow to resolve | the latch resolved up to 19.0 ns after the strobe, and the OR delay passed 12 ns at 7 of the 45 points, up to 23.5 ns (sf, 125 C, 1.60 V) | OR delay at most 4.03 ns (ss, -40 C, 1.60 V) over 180 runs, the latch resolving within 0.98 ns of the strobe; the AND cell's Y under 0.40% of the supply at 10 and 01; vector 11 with B late rising within 0.31 ns of B | the reviewer's delay deck at all 45 points, vectors 10, 01 and 11, both timings (scratch) |
+| U2, a stalled latch draws static current | mean over the 500 ns evaluate of 15.6 uA (AND) and 6.5 uA (OR) at ff, 125 C, 1.95 V, last input late | at most 1.767 uA with the inputs before CLK and 1.453 uA with them 36 ns after CLK, both in the AND cell at AB 11, ff, 125 C, 1.95 V | `study/window/review.py stall` |
+| U3, the precharge bench's `op` lands on the latch's metastable point | 47 of 360 solutions read 237 nA to 34.5 uA | all 360 solutions at most 10.20 nA (ff, 125 C, 1.95 V, AB 11), each within 0.005 nA of the settled precharge | `study/window/review.py precharge` |
+| U4, an input that rises with CLK costs AND margin | at ff, 125 C, 1.95 V, 76.7 mV with A 8 ns before CLK, 48.1 mV with A 50 ps before it, and a stalled latch with A at CLK | least AND margin 56.4 mV (sf, -40 C, 1.60 V, input 50 ps before CLK), against 61.4 mV at the bench's two timings; no point fails | `study/window/review.py arrival` |
+
+`study/window/review.py` runs each case at all 45 points on the netlists that `candidates.py --netlists` writes (10 fF on X, R_AND and R_OR), each point in its own ngspice process, and fails on a point that gives no value.
+
+- `arrival` runs `benches/window.sp` with its late timing moved to a given time after CLK, or with the inputs' edges slowed to 0.5 ns or 2 ns, and judges each point as `make window` does. The early timing is left out, since it does not change. With the input before CLK the bench still counts the sense time and the delay from the input, which can only lower the OR margin and lengthen the delay, and a slow edge counts from the start of its ramp.
+- `stall` runs `benches/evaluate.sp` as it stands and with the inputs rising 36 ns after CLK.
+- `precharge` solves each vector at DC with CLK low, and takes the mean supply current from 1 ms to 1.9 ms of a precharge that follows a 50 ns evaluate of the same vector. A metastable solution at DC would differ from the settled state.
+
+`tests/test_review.py` runs all three on behavioural cells: margins and delays against closed forms at three arrivals and edges, a margin past its limit in every arrival case, the mean current of a late input against its share of the evaluate, vector currents in precharge against their values, a node that floats in precharge so that the DC and settled figures differ, the greatest cell in both orders, and netlists that are missing or whose runs stop early.
+
+The arrival case, run on 2026-12-21 (`python -m study.window.review arrival`):
+
+| late input after CLK, edge | least AND margin (mV) | at | least OR margin (mV) | at | greatest delay (ns) | at | points failing |
+|---|---|---|---|---|---|---|---|
+| -0.2 ns, edge 0.1 ns | 61.4 | sf, -40 C, 1.60 V | 186.3 | sf, 125 C, 1.60 V | 4.13 | ss, -40 C, 1.60 V | 0 |
+| -0.1 ns, edge 0.1 ns | 60.4 | sf, -40 C, 1.60 V | 187.4 | fs, 125 C, 1.60 V | 4.03 | ss, -40 C, 1.60 V | 0 |
+| -0.05 ns, edge 0.1 ns | 56.4 | sf, -40 C, 1.60 V | 178.6 | fs, 125 C, 1.60 V | 3.98 | ss, -40 C, 1.60 V | 0 |
+| +0 ns, edge 0.1 ns | 57.4 | sf, -40 C, 1.80 V | 165.9 | fs, 125 C, 1.60 V | 3.94 | ss, -40 C, 1.60 V | 0 |
+| +0.05 ns, edge 0.1 ns | 61.3 | sf, -40 C, 1.60 V | 164.8 | fs, 125 C, 1.60 V | 3.93 | ss, -40 C, 1.60 V | 0 |
+| +0.1 ns, edge 0.1 ns | 61.3 | sf, -40 C, 1.60 V | 164.9 | fs, 125 C, 1.60 V | 3.93 | ss, -40 C, 1.60 V | 0 |
+| +0.2 ns, edge 0.1 ns | 61.3 | sf, -40 C, 1.60 V | 164.9 | fs, 125 C, 1.60 V | 3.93 | ss, -40 C, 1.60 V | 0 |
+| +36 ns, edge 0.5 ns | 59.4 | sf, -40 C, 1.80 V | 167.8 | fs, 125 C, 1.60 V | 4.23 | ss, -40 C, 1.60 V | 0 |
+| +36 ns, edge 2 ns | 64.3 | ss, -40 C, 1.60 V | 154.1 | fs, -40 C, 1.95 V | 5.28 | ss, -40 C, 1.60 V | 0 |
+
+The least AND margin falls by 5.0 mV with the input 50 ps before CLK, and the latch resolves at every arrival. The 2 ns edge lengthens the greatest delay to 5.28 ns and lowers the least OR margin to 154.1 mV, since the bench counts the delay and the sense time from the start of the ramp, 1 ns before the input reaches half the supply.
+
+The reviewer also advised adding timings around CLK and slower edges to the window bench. The window rows keep the architecture's two timings, and the arrival case stands beside them in the study. It has not been run on an extracted netlist, since the third circuit is not drawn; `--netlists build/extracted` runs it on the drawn cells.
+
+Its other decks held on the reviewed candidate. A triangular pulse of 40% of the supply on every low input kept Y under 0.3% of the supply at ff, fs and tt (60% read 1, three times the specification's pulse). CLK and the late input slowed to 30 ns edges kept Y under 0.3%. Vector 11 with B anywhere from 0.5 ns before to 2 ns after the strobe rose in 0.18 ns to 0.22 ns from B. A 500 ns evaluate at ff, sf and fs, 125 C, kept both cells' readings. Its decks of 20% pulses at five times in the evaluate, of the keeper against the both-high path, of latches started in the wrong state and of metastability (a time constant of about 0.27 ns) found no fault.
 
 ### Choice
 
-The strobed latch with tails of 0.84/0.15 um is the third circuit. On the schematic it meets every row asked of it. The whole table holds at 44 points, and at the 45th, ff, 125 C, 1.95 V, it holds when run alone, while the grouped run found no initial operating point there; that point of `make window` stays open. Its 82 devices are 32 more than the drawn pair's 50, so drawing it needs the long devices and fingers of the generator, and its width is the open question of the drawing.
+The strobed latch with tails of 0.84/0.15 um is the third circuit. On the schematic it meets every row asked of it and holds at all 45 points of the window, and the review's four faults do not recur on it. Its 82 devices are 32 more than the drawn pair's 50, so drawing it needs the long devices and fingers of the generator, and its width is the open question of the drawing.
 
 ## Open
 
 | item | state | what it needs |
 |---|---|---|
 | window_and2_mismatch, window_or2_mismatch | fail on the drawn pair, see Results; the third circuit meets them on the schematic | the third circuit drawn, with long devices and fingers |
-| width | 61 sites, tapless; the case of `tests/test_tracks.py` that fits the widest cell between taps is a listed miss (expected failure) | a second n row or taps of its own |
+| width | 61 sites, tapless; the case of `tests/test_tracks.py` that fits the widest cell between taps is a listed miss (expected failure) | taps at the same x in every row and a template of two or four rows (architecture, "Size") |
 | keeper_dynamic | fails at 66.5% on the drawn pair, see Keeper; the third circuit meets it on the schematic | the third circuit drawn |
 | evaluate_current2 | 107.0 uA on the drawn pair, see Evaluate current; the third circuit meets it on the schematic | the third circuit drawn |
 | matched group | X, R_AND and R_OR carry different extracted capacitance (see Whole table), and the offset carries the difference | the placement work of the dense pair |
+| review cases on the drawn third pair | run on the schematic only, see Review | the third circuit drawn, then `study/window/review.py CASE --netlists build/extracted` |
