@@ -126,6 +126,12 @@ def extreme(rows, key, pick):
     return pick(rows, key=lambda row: row[1][key])
 
 
+def sort_points(name, rows, reasons):
+    """Lines naming each point that reasons(values) faults, and the rows that it does not."""
+    notes = [f"  {name} {where(point)}: {'; '.join(found)}" for point, values in rows if (found := reasons(values))]
+    return notes, [(point, values) for point, values in rows if not reasons(values)]
+
+
 def where(point):
     process, temperature, supply = point
     return f"{process}, {temperature:g} C, {supply:.2f} V"
@@ -170,9 +176,9 @@ class Study:
         notes = []
         for name, bench, label in cases:
             rows = self.run(name, bench, self.spec["parameters"], window.FIGURES)
-            failing = [(point, reasons) for point, values in rows if (reasons := window.judge(values, self.spec))]
-            notes += [f"  {name} {where(point)}: {'; '.join(reasons)}" for point, reasons in failing]
-            good = [(point, values) for point, values in rows if not window.gaps(values)]
+            failing, _ = sort_points(name, rows, lambda values: window.judge(values, self.spec))
+            _, good = sort_points(name, rows, window.gaps)
+            notes += failing
             columns = []
             for key, pick, digits in (("and2_margin_mv", min, 1), ("or2_margin_mv", min, 1),
                                       ("camo2_delay_ns", max, 2)):
@@ -195,10 +201,9 @@ class Study:
         failures = 0
         for name, bench, label in cases:
             rows = self.run(name, bench, {"evaluate_ns": EVALUATE_NS}, EVALUATE_FIGURES)
-            failing = [(point, reasons) for point, values in rows if (reasons := window.gaps(values, EVALUATE_FIGURES))]
+            failing, good = sort_points(name, rows, lambda values: window.gaps(values, EVALUATE_FIGURES))
             failures += len(failing)
-            notes += [f"  {name} {where(point)}: {'; '.join(reasons)}" for point, reasons in failing]
-            good = [(point, values) for point, values in rows if not window.gaps(values, EVALUATE_FIGURES)]
+            notes += failing
             if not good:
                 continue
             for cell, key in (("AND", "camo2_and_ua"), ("OR", "camo2_or_ua")):
@@ -214,13 +219,11 @@ class Study:
 
     def precharge(self):
         rows = self.run("precharge", PRECHARGE_DECK, {}, PRECHARGE_FIGURES)
-        failing = [(point, reasons) for point, values in rows if (reasons := window.gaps(values, PRECHARGE_FIGURES))]
-        for point, reasons in failing:
-            print(f"  precharge {where(point)}: {'; '.join(reasons)}")
+        failing, good = sort_points("precharge", rows, lambda values: window.gaps(values, PRECHARGE_FIGURES))
+        for note in failing:
+            print(note)
         solutions = []
-        for point, values in rows:
-            if window.gaps(values, PRECHARGE_FIGURES):
-                continue
+        for point, values in good:
             for vector in range(4):
                 for cell in ("and", "or"):
                     operating = values[f"vector{vector}_{cell}_op_na"]
