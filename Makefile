@@ -104,9 +104,23 @@ lef: $(LEF) $(TRACKS)
 view-tests: $(GDS)
 	$(PYTHON_EXE) -m tests.stages views
 
-# the personalities of each camouflaged cell differ in lvtn alone
-personality: $(GDS)
+# the personalities of each camouflaged cell, and of the generator's camouflaged case, differ in lvtn alone
+CASE_STICKS = tests/cases/router/long_folded_camo.stick
+CASE_CELLS = $(shell $(PYTHON_EXE) -c 'import sys; from pavise import configuration; \
+	print(*(name for stick in sys.argv[1:] for name in configuration.personalities(stick)))' $(CASE_STICKS))
+
+build/cases/mag/.stamp: $(PAVISE) $(TEMPLATE) $(CASE_STICKS)
+	rm -rf build/cases/mag && mkdir -p build/cases/mag
+	for stick in $(CASE_STICKS); do $(PAVISE) --template $(TEMPLATE) --out build/cases/mag $$stick || exit 1; done
+	touch $@
+
+build/cases/gds/%.gds: build/cases/mag/.stamp views/gds.tcl views/common.tcl
+	CELL=$* MAG_DIR=build/cases/mag OUT=$@ $(MAGIC) views/gds.tcl </dev/null >build/cases/gds-$*.out 2>&1 || \
+		{ cat build/cases/gds-$*.out; exit 1; }
+
+personality: $(GDS) $(CASE_CELLS:%=build/cases/gds/%.gds)
 	$(PYTHON_EXE) -m checks.personality
+	$(PYTHON_EXE) -m checks.personality --gds build/cases/gds $(CASE_STICKS)
 
 extract: $(EXTRACTED)
 

@@ -35,7 +35,8 @@ struct Placed {
 };
 
 struct GateContact {
-    int column = 0;
+    int column = 0;  // first column of the device, for messages
+    Coord x = 0;     // gate centre
     std::string net;
     const Device* lower = nullptr;  // n device below the pad
     const Device* upper = nullptr;  // p device above the pad
@@ -77,6 +78,9 @@ private:
     }
 
     Coord gate_x(int column) const { return tech_.site_width * column; }
+    // a long gate centres on its columns: on a site boundary for an odd span, on a track for an even one
+    Coord gate_centre(const Device& device) const { return (gate_x(device.column) + gate_x(device.last_column())) / 2; }
+    bool on_track(Coord x) const { return (x - tech_.site_offset) % tech_.site_width == 0; }
     Coord diffusion_bottom(const Device& device) const {
         return device.row == Row::n ? tech_.n_bottom : tech_.p_top - device.width;
     }
@@ -84,7 +88,7 @@ private:
         return device.row == Row::n ? tech_.n_bottom + device.width : tech_.p_top;
     }
     Rect channel(const Device& device) const {
-        Coord x = gate_x(device.column);
+        Coord x = gate_centre(device);
         return {x - device.length / 2, diffusion_bottom(device), x + device.length / 2, diffusion_top(device)};
     }
 
@@ -165,7 +169,7 @@ private:
 
         std::vector<std::vector<const Device*>> chains;
         for (const Device* device : devices) {
-            if (!chains.empty() && device->column - chains.back().back()->column <= 2) {
+            if (!chains.empty() && device->column - chains.back().back()->last_column() <= 2) {
                 chains.back().push_back(device);
             } else {
                 chains.push_back({device});
@@ -213,8 +217,9 @@ private:
         for (size_t i = 0; i + 1 < chain.size(); ++i) {
             const Device& a = *chain[i];
             const Device& b = *chain[i + 1];
-            // at 0.46 um a width step leaves the wider gate short of its diffusion overhang
-            if (b.column - a.column == 1 && a.width != b.width) {
+            // a width step keeps the narrower gate's poly spacing, which the wider gate's overhang must leave room for
+            Coord reach = gap(channel(a), channel(b)) - rule("poly_diff_spacing");
+            if (a.width != b.width && reach < rule("diff_gate_overhang")) {
                 fail("devices " + a.name + " and " + b.name + " differ in width and need an empty column between"
                      " them (" + rule_name("diff_gate_overhang") + ")");
             }
@@ -240,7 +245,7 @@ private:
             Rect gate = channel(*entry.device);
             add(gate);
             cell_.channels.push_back({entry.device, gate});
-            Coord clearance = tech_.track_x(entry.device->column) - contact_half - gate.x2;
+            Coord clearance = tech_.track_x(entry.device->last_column()) - contact_half - gate.x2;
             if (clearance < rule("contact_gate_spacing")) {
                 fail(entry.device->name + ": gate too long for a contacted column (" + rule_name("contact_gate_spacing") + ")");
             }
@@ -275,14 +280,14 @@ private:
             if (right.height() > left.height()) add({left.x2 + step, right.y1, right.x1, right.y2});
 
             int terminal = new_terminal();
-            for (int track = a.column; track < b.column; ++track) stack(track, placed[i].right, low, high, terminal);
+            for (int track = a.last_column(); track < b.column; ++track) stack(track, placed[i].right, low, high, terminal);
         }
 
         // right end
         {
             const Placed& last = placed.back();
             Rect gate = channel(*last.device);
-            int track = last.device->column;
+            int track = last.device->last_column();
             Rect region{gate.x2, gate.y1, tech_.track_x(track) + end_reach, gate.y2};
             add(region);
             stack(track, last.right, region.y1, region.y2, new_terminal());
@@ -349,7 +354,7 @@ private:
     }
 
     std::vector<Rect> poly_of(const GateContact& contact, int row) const {
-        Coord x = gate_x(contact.column) + contact.shift;
+        Coord x = contact.x + contact.shift;
         Coord y = tech_.track_y(row);
         Coord pad_half_y = rule("contact_size") / 2 + rule("poly_contact_enclosure_one_direction");
         std::vector<Rect> pieces{around(x, y, pad_half_x(), pad_half_y)};
@@ -364,14 +369,21 @@ private:
         return pieces;
     }
 
+    // over the two tracks beside a gate on a site boundary, or on the one track under a gate centred on it
     Rect li_pad(const GateContact& contact, int row) const {
         Coord half = rule("li_width") / 2;
         Coord y = tech_.track_y(row);
-        return {tech_.track_x(contact.column - 1) - half, y - half, tech_.track_x(contact.column) + half, y + half};
+        if (on_track(contact.x)) {
+            Coord reach = rule("contact_size") / 2 + rule("li_contact_enclosure_one_direction");
+            Coord x = contact.x + contact.shift;
+            return {x - reach, y - half, x + reach, y + half};
+        }
+        Coord beside = tech_.site_width / 2;
+        return {contact.x - beside - half, y - half, contact.x + beside + half, y + half};
     }
 
     bool row_fits(const GateContact& contact, int row, const std::vector<PolyPiece>& poly, size_t owner) const {
-        Coord x = gate_x(contact.column) + contact.shift;
+        Coord x = contact.x + contact.shift;
         Coord y = tech_.track_y(row);
         Coord half = rule("contact_size") / 2;
         Rect licon = around(x, y, half, half);
@@ -397,22 +409,23 @@ private:
     }
 
     void gates() {
-        std::map<int, const Device*> lower;
-        std::map<int, const Device*> upper;
-        for (const Device& device : stick_.devices) (device.row == Row::n ? lower : upper)[device.column] = &device;
+        std::map<Coord, const Device*> lower;
+        std::map<Coord, const Device*> upper;
+        for (const Device& device : stick_.devices) (device.row == Row::n ? lower : upper)[gate_centre(device)] = &device;
 
+        // an n and a p gate on one centre with one net share a contact
         std::vector<GateContact> contacts;
-        std::set<int> columns;
-        for (const auto& [column, device] : lower) columns.insert(column);
-        for (const auto& [column, device] : upper) columns.insert(column);
-        for (int column : columns) {
-            const Device* n = lower.count(column) ? lower[column] : nullptr;
-            const Device* p = upper.count(column) ? upper[column] : nullptr;
+        std::set<Coord> centres;
+        for (const auto& [x, device] : lower) centres.insert(x);
+        for (const auto& [x, device] : upper) centres.insert(x);
+        for (Coord x : centres) {
+            const Device* n = lower.count(x) ? lower[x] : nullptr;
+            const Device* p = upper.count(x) ? upper[x] : nullptr;
             if (n && p && n->gate == p->gate) {
-                contacts.push_back({column, n->gate, n, p});
+                contacts.push_back({std::min(n->column, p->column), x, n->gate, n, p});
             } else {
-                if (n) contacts.push_back({column, n->gate, n, nullptr});
-                if (p) contacts.push_back({column, p->gate, nullptr, p});
+                if (n) contacts.push_back({n->column, x, n->gate, n, nullptr});
+                if (p) contacts.push_back({p->column, x, p->gate, nullptr, p});
             }
         }
 
@@ -466,7 +479,7 @@ private:
         for (const GateContact& contact : contacts) {
             for (const Rect& piece : poly_of(contact, contact.row)) cell_.shapes.push_back({"poly", piece});
             cell_.shapes.push_back(
-                {"polycont", around(gate_x(contact.column) + contact.shift, tech_.track_y(contact.row), half, half)});
+                {"polycont", around(contact.x + contact.shift, tech_.track_y(contact.row), half, half)});
             Rect pad = li_pad(contact, contact.row);
             cell_.shapes.push_back({"locali", pad});
             conductor(li1, pad, cell_.net(contact.net), new_terminal());

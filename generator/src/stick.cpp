@@ -2,6 +2,9 @@
 
 #include <map>
 #include <set>
+#include <sstream>
+#include <utility>
+#include <vector>
 
 #include "errors.hpp"
 #include "reader.hpp"
@@ -61,9 +64,15 @@ Stick load_stick(const std::string& path, const Template& tech) {
     }
 
     std::set<std::string> device_names;
-    std::map<std::pair<int, int>, std::string> columns;
+    struct Taken {
+        int first;
+        int last;
+        std::string name;
+    };
+    std::vector<Taken> taken[2];
+    Coord contacted = tech.rule("contact_size") + 2 * tech.rule("contact_gate_spacing");
     for (const TableReader& entry : top.tables("device")) {
-        entry.only({"name", "row", "column", "gate", "source", "drain", "width", "length", "vth"});
+        entry.only({"name", "row", "column", "gate", "source", "drain", "width", "length", "vth", "fingers"});
         Device device;
         device.line = entry.line();
         device.name = entry.text("name");
@@ -77,6 +86,9 @@ Stick load_stick(const std::string& path, const Template& tech) {
         device.width = entry.length("width");
         device.length = entry.length("length");
         device.vth = entry.text("vth");
+        long long fingers = entry.integer_or("fingers", 1);
+        if (fingers < 1) entry.fail_at("fingers", "expected a finger count of 1 or more");
+        device.fingers = static_cast<int>(fingers);
         if (device.vth != "svt" && device.vth != "hvt" && device.vth != "lvt" && device.vth != "camo") {
             entry.fail_at("vth", "expected svt, hvt, lvt or camo, got \"" + device.vth + "\"");
         }
@@ -89,17 +101,29 @@ Stick load_stick(const std::string& path, const Template& tech) {
         }
         Coord room = device.row == Row::n ? tech.n_top_max - tech.n_bottom : tech.p_top - tech.p_bottom_min;
         if (device.width > room) entry.fail_at("width", "expected a width that fits the template's diffusion band");
-        Coord widest_gate = tech.site_width - tech.rule("contact_size") - 2 * tech.rule("contact_gate_spacing");
-        if (device.length < tech.rule("poly_width") || device.length > widest_gate) {
-            entry.fail_at("length", "expected a length from the poly width to what a contacted column allows");
+        if (device.length < tech.rule("poly_width")) entry.fail_at("length", "expected at least the poly width");
+        // the gate is centred on its columns, so its half length must lie on the grid too
+        if (device.length % 2 != 0) {
+            std::ostringstream message;
+            message << "expected a length in steps of " << 2 * tech.grid << " um, twice the grid, so the gate centres"
+                    << " on its columns";
+            entry.fail_at("length", message.str());
         }
+        while (tech.site_width * device.span - contacted < device.length) ++device.span;
         if ((device.vth == "lvt" || device.vth == "camo") &&
             (device.width < tech.lvt_min_width || device.length < tech.lvt_min_length)) {
             entry.fail_at("width", "a low-Vth device needs the model's minimum width and length");
         }
-        auto key = std::make_pair(static_cast<int>(device.row), device.column);
-        if (columns.count(key)) entry.fail_at("column", "column is already taken by '" + columns[key] + "' in this row");
-        columns[key] = device.name;
+        int first = device.column;
+        int last = device.column + device.fingers * device.span - 1;
+        for (const Taken& other : taken[static_cast<int>(device.row)]) {
+            if (first <= other.last && other.first <= last) {
+                entry.fail_at("column", "columns " + std::to_string(first) + " to " + std::to_string(last) +
+                                            " overlap '" + other.name + "' (columns " + std::to_string(other.first) +
+                                            " to " + std::to_string(other.last) + ") in this row");
+            }
+        }
+        taken[static_cast<int>(device.row)].push_back({first, last, device.name});
         if (device.vth == "camo") {
             for (const Personality& personality : stick.personalities) {
                 if (personality.camo.empty()) {
@@ -107,7 +131,14 @@ Stick load_stick(const std::string& path, const Template& tech) {
                 }
             }
         }
-        stick.devices.push_back(device);
+        // fingers share diffusion, so source and drain alternate
+        for (int finger = 0; finger < device.fingers; ++finger) {
+            Device placed = device;
+            placed.finger = finger;
+            placed.column = device.column + finger * device.span;
+            if (finger % 2) std::swap(placed.source, placed.drain);
+            stick.devices.push_back(placed);
+        }
     }
 
     for (const TableReader& entry : top.tables("tap")) {
@@ -129,7 +160,7 @@ Stick load_stick(const std::string& path, const Template& tech) {
         }
     }
     int needed = 0;
-    for (const Device& device : stick.devices) needed = std::max(needed, device.column + 2);
+    for (const Device& device : stick.devices) needed = std::max(needed, device.last_column() + 2);
     for (const Tap& tap : stick.taps) needed = std::max(needed, tap.track + 1);
     if (needed == 0) needed = 1;
     if (stick.sites == 0) {

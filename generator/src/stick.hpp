@@ -20,7 +20,12 @@ struct Device {
     Coord width = 0;
     Coord length = 0;
     std::string vth;  // svt, hvt, lvt or camo
+    int span = 1;     // gate columns of one finger
+    int finger = 0;   // this finger's place among the device's fingers
+    int fingers = 1;
     long line = 0;
+
+    int last_column() const { return column + span - 1; }
 };
 
 // substrate tap in the n-device row, well tap in the p-device row

@@ -10,6 +10,7 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <map>
 #include <regex>
 #include <stdexcept>
 #include <string>
@@ -216,7 +217,7 @@ TEST_CASE("a device name used twice is refused at its second use", "[parser]")
 
 TEST_CASE("two devices in one column of one row are refused", "[parser]")
 {
-    require_stick_error("stick-column-twice.stick", "column is already taken by 'n1' in this row");
+    require_stick_error("stick-column-twice.stick", "columns 2 to 2 overlap 'n1' (columns 2 to 2) in this row");
 }
 
 TEST_CASE("a camo device with a personality that sets no camo class is refused", "[parser]")
@@ -249,6 +250,66 @@ TEST_CASE("a tap right of the cell is reported at the tap", "[parser]")
 TEST_CASE("a length off the grid is refused", "[parser]")
 {
     require_stick_error("stick-off-grid.stick", "device.length: expected a length on the");
+}
+
+TEST_CASE("a length in odd steps of the grid is refused, since the gate centres on its columns", "[parser]")
+{
+    require_stick_error("stick-odd-length.stick", "device.length: expected a length in steps of 0.01 um");
+}
+
+TEST_CASE("a finger count of zero is refused", "[parser]")
+{
+    require_stick_error("stick-fingers-zero.stick", "device.fingers: expected a finger count of 1 or more");
+}
+
+TEST_CASE("a device in a column of its long neighbour's gate is refused", "[parser]")
+{
+    require_stick_error("stick-long-overlap.stick", "columns 3 to 3 overlap 'long' (columns 2 to 3) in this row");
+}
+
+TEST_CASE("fingers that reach a neighbour's column are refused", "[parser]")
+{
+    require_stick_error("stick-fingers-overlap.stick", "columns 2 to 7 overlap 'next' (columns 6 to 6) in this row");
+}
+
+// long devices and fingers
+
+TEST_CASE("a gate spans as many columns as its length and the contact rules need", "[parser]")
+{
+    // two columns hold 2 x 0.46 - 0.17 - 2 x 0.055 = 0.64 um
+    const Stick stick = load_stick(cases + "long-devices.stick", tech());
+    const std::map<std::string, int> spans{{"short", 1}, {"long_two", 2}, {"long_most", 2}, {"long_three", 3},
+                                           {"short_end", 1}, {"pull_a", 1}, {"pull_b", 2}, {"pull_c", 2},
+                                           {"pull_d", 3}};
+    REQUIRE(stick.devices.size() == spans.size());
+    for (const Device& device : stick.devices) {
+        INFO(device.name);
+        CHECK(device.span == spans.at(device.name));
+        CHECK(device.last_column() == device.column + device.span - 1);
+    }
+}
+
+TEST_CASE("fingers become devices side by side with source and drain alternating", "[parser]")
+{
+    const Stick stick = load_stick("tests/cases/router/long_folded_camo.stick", tech());
+    std::vector<const Device*> fingers;
+    for (const Device& device : stick.devices)
+        if (device.name == "pass_b")
+            fingers.push_back(&device);
+
+    REQUIRE(fingers.size() == 2);
+    CHECK(fingers[0]->column == 8);
+    CHECK(fingers[1]->column == 10);
+    CHECK(fingers[0]->source == "tail");
+    CHECK(fingers[0]->drain == "D");
+    CHECK(fingers[1]->source == "D");
+    CHECK(fingers[1]->drain == "tail");
+    for (int finger = 0; finger < 2; ++finger) {
+        CHECK(fingers[finger]->finger == finger);
+        CHECK(fingers[finger]->fingers == 2);
+        CHECK(fingers[finger]->span == 2);
+        CHECK(fingers[finger]->width == 200);
+    }
 }
 
 TEST_CASE("a string where a number belongs is refused", "[parser]")

@@ -8,7 +8,11 @@
 #include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
 #include <map>
 #include <set>
 #include <string>
@@ -340,6 +344,240 @@ TEST_CASE("the filler carries no implant hints", "[placer]")
 
     CHECK(placed.cell.hints.empty());
     CHECK(threshold_hints(placed.cell, placed.stick.personalities.front()).empty());
+}
+
+// long devices and fingers
+
+namespace {
+
+// net of the contact stripe on a track in a row's diffusion band, or "" without one
+std::string stripe_net(const Cell& cell, int track, Row row)
+{
+    const Coord bottom = row == Row::n ? tech().n_bottom : tech().p_bottom_min;
+    const Coord top = row == Row::n ? tech().n_top_max : tech().p_top;
+    for (const Conductor& conductor : cell.conductors) {
+        const Rect& rect = conductor.rect;
+        if (conductor.layer == li1 && centre_x(rect) == tech().track_x(track) && rect.y1 >= bottom - tech().track_pitch &&
+            rect.y2 <= top + tech().track_pitch && rect.height() > tech().track_pitch)
+            return cell.nets.at(conductor.net);
+    }
+    return "";
+}
+
+bool covered_by(const std::vector<Rect>& rects, Coord x, Coord y)
+{
+    for (const Rect& rect : rects)
+        if (rect.x1 <= x && x <= rect.x2 && rect.y1 <= y && y <= rect.y2)
+            return true;
+    return false;
+}
+
+std::string scratch_stick(const std::string& name, const std::string& text)
+{
+    const std::string path = (std::filesystem::temp_directory_path() / ("pavise-placer-" + name + ".stick")).string();
+    std::ofstream(path) << text;
+    return path;
+}
+
+// a long nfet and pfet of the given finger count, sharing gate contacts
+std::string long_fingers_stick(int fingers)
+{
+    std::ostringstream text;
+    text << "[cell]\ninputs = [\"A\"]\noutputs = [\"Y\"]\n\n[[personality]]\nname = \"case_long_fingers\"\n\n";
+    for (const char* row : {"n", "p"}) {
+        text << "[[device]]\nname = \"pull_" << row << "\"\nrow = \"" << row << "\"\ncolumn = 2\ngate = \"A\"\n"
+             << "source = \"" << (row[0] == 'n' ? "VGND" : "VPWR") << "\"\ndrain = \"Y\"\nwidth = 1.0\nlength = 0.5\n"
+             << "vth = \"svt\"\nfingers = " << fingers << "\n\n";
+    }
+    return text.str();
+}
+
+}  // namespace
+
+TEST_CASE("a long gate is centred on the columns it spans", "[placer]")
+{
+    REQUIRE(2 * tech().site_width - tech().rule("contact_size") - 2 * tech().rule("contact_gate_spacing") == 128);
+    const Placed placed(cases + "long-devices.stick");
+
+    REQUIRE(placed.cell.channels.size() == placed.stick.devices.size());
+    for (const Channel& channel : placed.cell.channels) {
+        const Device& device = *channel.device;
+        INFO(device.name);
+        CHECK(channel.rect.x1 + channel.rect.x2 == (device.column + device.last_column()) * tech().site_width);
+        CHECK(channel.rect.width() == device.length);
+        CHECK(channel.rect.height() == device.width);
+    }
+}
+
+TEST_CASE("long devices share diffusion with their neighbours and keep licon.11 and poly.7", "[placer]")
+{
+    // n gates span columns 2, 3 to 4, 5 to 6, 7 to 9 and 10; one stack between each pair
+    const Placed placed(cases + "long-devices.stick");
+
+    std::set<Coord> stacks;
+    for (const Rect& contact : shapes_of(placed.cell, "ndiffc"))
+        stacks.insert(centre_x(contact));
+    std::set<Coord> expected;
+    for (int track : {1, 2, 4, 6, 9, 10})
+        expected.insert(tech().track_x(track));
+    CHECK(stacks == expected);
+
+    std::vector<Rect> contacts = shapes_of(placed.cell, "ndiffc");
+    for (const Rect& contact : shapes_of(placed.cell, "pdiffc"))
+        contacts.push_back(contact);
+    for (const Channel& channel : placed.cell.channels) {
+        INFO(channel.device->name);
+        for (const Rect& contact : contacts)
+            CHECK(gap(contact, channel.rect) >= tech().rule("contact_gate_spacing"));
+        const std::vector<Rect> diffusion = shapes_of(placed.cell, channel.device->row == Row::n ? "ndiff" : "pdiff");
+        const Coord overhang = tech().rule("diff_gate_overhang");
+        for (Coord x = channel.rect.x1 - overhang; x <= channel.rect.x2 + overhang; ++x)
+            CHECK(covered_by(diffusion, x, centre_y(channel.rect)));
+    }
+}
+
+TEST_CASE("a long gate's contact stands on its centre, on a track with li1 enclosing it by li.5", "[placer]")
+{
+    const Placed placed(cases + "long-devices.stick");
+    const std::vector<Rect> contacts = shapes_of(placed.cell, "polycont");
+    const std::vector<Rect> local = shapes_of(placed.cell, "locali");
+
+    int on_tracks = 0;
+    for (const Channel& channel : placed.cell.channels) {
+        INFO(channel.device->name);
+        const Coord x = centre_x(channel.rect);
+        auto found = std::find_if(contacts.begin(), contacts.end(), [&](const Rect& contact) { return centre_x(contact) == x; });
+        REQUIRE(found != contacts.end());
+        CHECK(on_track_row(centre_y(*found)));
+        if (!on_site_track(x))
+            continue;
+        ++on_tracks;
+        auto pad = std::find_if(local.begin(), local.end(), [&](const Rect& rect) { return contains(rect, *found); });
+        REQUIRE(pad != local.end());
+        CHECK(found->x1 - pad->x1 >= tech().rule("li_contact_enclosure_one_direction"));
+        CHECK(pad->x2 - found->x2 >= tech().rule("li_contact_enclosure_one_direction"));
+        CHECK(pad->width() * pad->height() >= tech().rule("li_area"));
+    }
+    CHECK(on_tracks == 4);
+}
+
+TEST_CASE("HVTP covers long high-Vth gates by hvtp.3 and clears the gate beside them", "[placer]")
+{
+    const Placed placed(cases + "long-devices.stick");
+    const std::vector<Rect> hvtp = hints_of(threshold_hints(placed.cell, placed.stick.personalities.front()), "HVTP");
+
+    REQUIRE(hvtp.size() == 1);
+    for (const Channel& channel : placed.cell.channels) {
+        if (channel.device->row != Row::p)
+            continue;
+        INFO(channel.device->name);
+        if (channel.device->vth == "hvt") {
+            CHECK(contains(hvtp.front(), grown(channel.rect, tech().rule("hvtp_gate_enclosure"))));
+            continue;
+        }
+        CHECK(gap(hvtp.front(), channel.rect) >= tech().rule("hvtp_gate_enclosure"));
+        for (const Channel& other : placed.cell.channels)
+            if (other.device->vth == "hvt")
+                CHECK(gap(other.rect, channel.rect) >= tech().rule("hvtp_fet_spacing"));
+    }
+}
+
+TEST_CASE("LVTN covers long folded camo gates by lvtn.4b and keeps lvtn.3b from the plain gate beside them", "[placer]")
+{
+    const Placed placed("tests/cases/router/long_folded_camo.stick");
+
+    for (const Personality& personality : placed.stick.personalities) {
+        INFO(personality.name);
+        const std::vector<Rect> lvtn = hints_of(threshold_hints(placed.cell, personality), "LVTN");
+        if (personality.camo != "lvt") {
+            CHECK(lvtn.empty());
+            continue;
+        }
+        REQUIRE(lvtn.size() == 1);
+        for (const Channel& channel : placed.cell.channels) {
+            if (channel.device->row != Row::n)
+                continue;
+            INFO(channel.device->name << " finger " << channel.device->finger);
+            if (channel.device->vth == "camo") {
+                CHECK(contains(lvtn.front(), grown(channel.rect, tech().rule("lvtn_gate_enclosure"))));
+                continue;
+            }
+            CHECK(gap(lvtn.front(), channel.rect) >= tech().rule("lvtn_gate_enclosure"));
+            for (const Channel& other : placed.cell.channels)
+                if (other.device->vth == "camo")
+                    CHECK(gap(other.rect, channel.rect) >= tech().rule("lvtn_fet_spacing_source_drain"));
+        }
+    }
+}
+
+TEST_CASE("fingers share diffusion with source and drain alternating, and the router joins them", "[placer]")
+{
+    // three n fingers in columns 5 to 7, four p fingers in 5 to 8
+    Placed placed("tests/cases/router/folded_device.stick");
+
+    int n_fingers = 0;
+    int p_fingers = 0;
+    for (const Channel& channel : placed.cell.channels) {
+        const Device& device = *channel.device;
+        if (device.name == "second_n") {
+            CHECK(device.column == 5 + device.finger);
+            CHECK(channel.rect.height() == 130);
+            ++n_fingers;
+        }
+        if (device.name == "second_p") {
+            CHECK(device.column == 5 + device.finger);
+            CHECK(channel.rect.height() == 200);
+            ++p_fingers;
+        }
+    }
+    CHECK(n_fingers == 3);
+    CHECK(p_fingers == 4);
+
+    std::vector<std::string> n_nets;
+    for (int track = 4; track <= 7; ++track)
+        n_nets.push_back(stripe_net(placed.cell, track, Row::n));
+    std::vector<std::string> p_nets;
+    for (int track = 4; track <= 8; ++track)
+        p_nets.push_back(stripe_net(placed.cell, track, Row::p));
+    CHECK(n_nets == std::vector<std::string>{"VGND", "Y", "VGND", "Y"});
+    CHECK(p_nets == std::vector<std::string>{"VPWR", "Y", "VPWR", "Y", "VPWR"});
+
+    CHECK_NOTHROW(route_cell(placed.cell));
+}
+
+TEST_CASE("a long device places and routes with one to four fingers", "[placer]")
+{
+    for (int fingers = 1; fingers <= 4; ++fingers) {
+        INFO(fingers << " fingers");
+        const Stick stick = load_stick(scratch_stick("fingers-" + std::to_string(fingers), long_fingers_stick(fingers)), tech());
+        Cell cell = place(stick, tech());
+
+        CHECK(cell.channels.size() == static_cast<size_t>(2 * fingers));
+        CHECK(shapes_of(cell, "polycont").size() == static_cast<size_t>(fingers));
+        const int last = 1 + 2 * fingers;
+        CHECK(stripe_net(cell, 1, Row::n) == "VGND");
+        CHECK(stripe_net(cell, last, Row::n) == (fingers % 2 ? "Y" : "VGND"));
+        CHECK(stripe_net(cell, last, Row::p) == (fingers % 2 ? "Y" : "VPWR"));
+        CHECK_NOTHROW(route_cell(cell));
+    }
+}
+
+TEST_CASE("long neighbours of unequal width place while the wider diffusion keeps poly.7", "[placer]")
+{
+    // gates centred 0.92 um apart: lengths 0.59 and 0.60 leave 0.25 um beyond the wider gate, 0.61 leaves 0.245
+    CHECK_NOTHROW(Placed(cases + "long-width-step.stick"));
+
+    Stick stick = load_stick(cases + "long-width-step.stick", tech());
+    auto with_lengths = [&](Coord a, Coord b) {
+        for (Device& device : stick.devices)
+            if (device.row == Row::n)
+                device.length = device.name == "lower_a" ? a : b;
+        return place(stick, tech());
+    };
+    CHECK_NOTHROW(with_lengths(118, 120));
+    REQUIRE_THROWS_MATCHES(with_lengths(118, 122), LayoutError,
+                           MessageMatches(ContainsSubstring("lower_a and lower_b differ in width") &&
+                                          ContainsSubstring("(" + rule_name("diff_gate_overhang") + ")")));
 }
 
 // routing

@@ -21,6 +21,7 @@ namespace {
 
 const std::string camo_stick = "cells/pavise_camo2_1/pavise_camo2_1.stick";
 const std::string plain_camo_stick = "tests/cases/generator/camo-pair.stick";
+const std::string long_folded_camo_stick = "tests/cases/router/long_folded_camo.stick";
 
 struct Drawn {
     explicit Drawn(const std::string& path)
@@ -83,47 +84,50 @@ const Personality& personality_with(const Stick& stick, const std::string& camo)
 
 TEST_CASE("the two personalities differ only in the camouflaged channels and the LVTN hint", "[writer]")
 {
-    const Drawn drawn(camo_stick);
-    Mag and_mag = read_mag(write_mag(drawn.cell, personality_with(drawn.stick, "svt")));
-    Mag or_mag = read_mag(write_mag(drawn.cell, personality_with(drawn.stick, "lvt")));
+    for (const std::string& path : {camo_stick, long_folded_camo_stick}) {
+        INFO(path);
+        const Drawn drawn(path);
+        Mag and_mag = read_mag(write_mag(drawn.cell, personality_with(drawn.stick, "svt")));
+        Mag or_mag = read_mag(write_mag(drawn.cell, personality_with(drawn.stick, "lvt")));
 
-    std::vector<std::string> camo_channels;
-    for (const Channel& channel : drawn.cell.channels) {
-        if (channel.device->vth != "camo")
-            continue;
-        const Rect& rect = channel.rect;
-        camo_channels.push_back("rect " + std::to_string(rect.x1) + " " + std::to_string(rect.y1) + " " +
-                                std::to_string(rect.x2) + " " + std::to_string(rect.y2));
-    }
-    REQUIRE_FALSE(camo_channels.empty());
-    for (const std::string& channel : camo_channels) {
-        auto has = [&](Mag& mag, const char* type) {
-            return std::count(mag.paint[type].begin(), mag.paint[type].end(), channel) == 1;
-        };
-        CHECK(has(and_mag, "nfet"));
-        CHECK(has(or_mag, "nfetlvt"));
-    }
-
-    // the rest of the channels, and all other paint, stay put
-    for (Mag* mag : {&and_mag, &or_mag}) {
-        for (const char* type : {"nfet", "nfetlvt"}) {
-            auto& lines = mag->paint[type];
-            for (const std::string& channel : camo_channels)
-                lines.erase(std::remove(lines.begin(), lines.end(), channel), lines.end());
+        std::vector<std::string> camo_channels;
+        for (const Channel& channel : drawn.cell.channels) {
+            if (channel.device->vth != "camo")
+                continue;
+            const Rect& rect = channel.rect;
+            camo_channels.push_back("rect " + std::to_string(rect.x1) + " " + std::to_string(rect.y1) + " " +
+                                    std::to_string(rect.x2) + " " + std::to_string(rect.y2));
         }
-    }
-    CHECK(and_mag.paint == or_mag.paint);
+        REQUIRE_FALSE(camo_channels.empty());
+        for (const std::string& channel : camo_channels) {
+            auto has = [&](Mag& mag, const char* type) {
+                return std::count(mag.paint[type].begin(), mag.paint[type].end(), channel) == 1;
+            };
+            CHECK(has(and_mag, "nfet"));
+            CHECK(has(or_mag, "nfetlvt"));
+        }
 
-    auto lvtn = [](const std::string& line) { return line.rfind("string MASKHINTS_LVTN ", 0) == 0; };
-    auto hint = [&](const Mag& mag) {
-        auto found = std::find_if(mag.other.begin(), mag.other.end(), lvtn);
-        return found == mag.other.end() ? std::string() : *found;
-    };
-    CHECK(hint(and_mag) != hint(or_mag));
-    CHECK_FALSE(hint(or_mag).empty());
-    for (Mag* mag : {&and_mag, &or_mag})
-        mag->other.erase(std::remove_if(mag->other.begin(), mag->other.end(), lvtn), mag->other.end());
-    CHECK(and_mag.other == or_mag.other);
+        // the rest of the channels, and all other paint, stay put
+        for (Mag* mag : {&and_mag, &or_mag}) {
+            for (const char* type : {"nfet", "nfetlvt"}) {
+                auto& lines = mag->paint[type];
+                for (const std::string& channel : camo_channels)
+                    lines.erase(std::remove(lines.begin(), lines.end(), channel), lines.end());
+            }
+        }
+        CHECK(and_mag.paint == or_mag.paint);
+
+        auto lvtn = [](const std::string& line) { return line.rfind("string MASKHINTS_LVTN ", 0) == 0; };
+        auto hint = [&](const Mag& mag) {
+            auto found = std::find_if(mag.other.begin(), mag.other.end(), lvtn);
+            return found == mag.other.end() ? std::string() : *found;
+        };
+        CHECK(hint(and_mag) != hint(or_mag));
+        CHECK_FALSE(hint(or_mag).empty());
+        for (Mag* mag : {&and_mag, &or_mag})
+            mag->other.erase(std::remove_if(mag->other.begin(), mag->other.end(), lvtn), mag->other.end());
+        CHECK(and_mag.other == or_mag.other);
+    }
 }
 
 TEST_CASE("an AND personality without low-Vth devices has no LVTN at all", "[writer]")

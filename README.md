@@ -69,7 +69,7 @@ The pair's Liberty added 270 s to the characteriser on two cores: its CLK rise a
 | pavise_tap_1 | n-well and substrate taps | `cells/pavise_tap_1/pavise_tap_1.stick` |
 | pavise_fill_1 | one-site filler | `cells/pavise_fill_1/pavise_fill_1.stick` |
 
-The template (`tech/template.toml`) fixes the row height and its horizontal tracks, the site pavise_site, the rails, the n-well edge, the implant bands and every design rule that the placer and router obey, each with the kit's rule name. The CDL and Verilog of each cell are written from the circuit in `cells/NAME/`. The circuits, sizes and areas of the inverter, latch and clock gate are in `doc/cells.md`. The placer's rules for gate contacts and the router's own cases are in `doc/generator.md`.
+The template (`tech/template.toml`) fixes the row height and its horizontal tracks, the site pavise_site, the rails, the n-well edge, the implant bands and every design rule that the placer and router obey, each with the kit's rule name. The CDL and Verilog of each cell are written from the circuit in `cells/NAME/`. The circuits, sizes and areas of the inverter, latch and clock gate are in `doc/cells.md`. The stick syntax, long devices and fingers, the placer's rules for gate contacts and the router's own cases are in `doc/generator.md`.
 
 ## Using the library in a block
 
@@ -110,7 +110,7 @@ The inverter, latch and clock gate are at most 17 sites wide, so they fit in eve
 | `make signoff` | brings the views, the extracted netlists, the Liberty and the models in `build/` up to date, then runs `signoff run signoff/pavise.toml` on as many cores as `nproc` counts |
 | `make lib` | copies the built Liberty and models into `lib/` and `cells/`, after a change of circuit or layout, and writes `doc/kit_comparison.md` (`reports/kit_compare.py`), each cell's area, delay, energy and leakage at tt beside its kit counterpart |
 | `make speed-characterise` | characterises into `build/speed-characterise/` and prints the process count and time of each corner |
-| `make personality` | XORs the GDS of the two personalities of each camouflaged cell on every layer but lvtn (125/44), and fails on any difference, naming the cell, the layer and a box; `make test` runs it |
+| `make personality` | XORs the GDS of the two personalities of each camouflaged cell, and of the generator's case `tests/cases/router/long_folded_camo.stick`, on every layer but lvtn (125/44), and fails on any difference, naming the cell, the layer and a box; `make test` runs it |
 | `make release-check` | runs `make personality`, `make window` and `signoff run signoff/pavise.toml --release` |
 | `make area` | prints each cell's area and width in sites beside its kit counterpart, from the last signoff run and the kit's Liberty (its LEF for the tap and filler) |
 | `make sizing` | reruns the logic and supply current table of the camouflaged pair at five corners (`study/window/sizing.py`) |
