@@ -461,25 +461,36 @@ TEST_CASE("a long gate's contact stands on its centre, on a track with li1 enclo
     CHECK(on_tracks == 4);
 }
 
+namespace {
+
+// one band over the row's gates of class vth, enclosing them and clearing the row's other gates
+void check_band(const Cell& cell, const Rect& band, Row row, const std::string& vth, const std::string& enclosure,
+                const std::string& fet_spacing)
+{
+    for (const Channel& channel : cell.channels) {
+        if (channel.device->row != row)
+            continue;
+        INFO(channel.device->name << " finger " << channel.device->finger);
+        if (channel.device->vth == vth) {
+            CHECK(contains(band, grown(channel.rect, tech().rule(enclosure))));
+            continue;
+        }
+        CHECK(gap(band, channel.rect) >= tech().rule(enclosure));
+        for (const Channel& other : cell.channels)
+            if (other.device->vth == vth)
+                CHECK(gap(other.rect, channel.rect) >= tech().rule(fet_spacing));
+    }
+}
+
+}  // namespace
+
 TEST_CASE("HVTP covers long high-Vth gates by hvtp.3 and clears the gate beside them", "[placer]")
 {
     const Placed placed(cases + "long-devices.stick");
     const std::vector<Rect> hvtp = hints_of(threshold_hints(placed.cell, placed.stick.personalities.front()), "HVTP");
 
     REQUIRE(hvtp.size() == 1);
-    for (const Channel& channel : placed.cell.channels) {
-        if (channel.device->row != Row::p)
-            continue;
-        INFO(channel.device->name);
-        if (channel.device->vth == "hvt") {
-            CHECK(contains(hvtp.front(), grown(channel.rect, tech().rule("hvtp_gate_enclosure"))));
-            continue;
-        }
-        CHECK(gap(hvtp.front(), channel.rect) >= tech().rule("hvtp_gate_enclosure"));
-        for (const Channel& other : placed.cell.channels)
-            if (other.device->vth == "hvt")
-                CHECK(gap(other.rect, channel.rect) >= tech().rule("hvtp_fet_spacing"));
-    }
+    check_band(placed.cell, hvtp.front(), Row::p, "hvt", "hvtp_gate_enclosure", "hvtp_fet_spacing");
 }
 
 TEST_CASE("LVTN covers long folded camo gates by lvtn.4b and keeps lvtn.3b from the plain gate beside them", "[placer]")
@@ -494,19 +505,7 @@ TEST_CASE("LVTN covers long folded camo gates by lvtn.4b and keeps lvtn.3b from 
             continue;
         }
         REQUIRE(lvtn.size() == 1);
-        for (const Channel& channel : placed.cell.channels) {
-            if (channel.device->row != Row::n)
-                continue;
-            INFO(channel.device->name << " finger " << channel.device->finger);
-            if (channel.device->vth == "camo") {
-                CHECK(contains(lvtn.front(), grown(channel.rect, tech().rule("lvtn_gate_enclosure"))));
-                continue;
-            }
-            CHECK(gap(lvtn.front(), channel.rect) >= tech().rule("lvtn_gate_enclosure"));
-            for (const Channel& other : placed.cell.channels)
-                if (other.device->vth == "camo")
-                    CHECK(gap(other.rect, channel.rect) >= tech().rule("lvtn_fet_spacing_source_drain"));
-        }
+        check_band(placed.cell, lvtn.front(), Row::n, "camo", "lvtn_gate_enclosure", "lvtn_fet_spacing_source_drain");
     }
 }
 

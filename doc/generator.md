@@ -38,9 +38,9 @@ A gate whose length a contacted column cannot hold spans as many columns as its 
 | 2 | 0.64 | on the track between the columns |
 | 3 | 1.10 | on the middle site boundary |
 
-The device's diffusion contacts stand on the tracks left of its first column and right of its last, shared with its neighbours as for any device. Its gate contact stands on the gate's centre on a track row between the diffusions. A contact on a site boundary takes an li1 pad over the two tracks beside it; a contact on a track takes a pad on that track, 0.33 um wide, which encloses the contact by li.5 and meets li.6. The lvtn and hvtp bands enclose a long gate as any other (lvtn.4b, hvtp.3).
+The device's diffusion contacts stand on the tracks left of its first column and right of its last, shared with its neighbours as for any device. Its gate contact stands on the gate's centre on a track row between the diffusions. A contact on a site boundary takes an li1 pad over the two tracks beside it; a contact on a track takes a pad on that track, 0.33 um wide, which encloses the contact by li.5 and meets li.6. The lvtn and hvtp bands enclose a long gate as any other (lvtn.4b, hvtp.3). Two gates of 0.5 um on two columns each, with one contact stack between, stand 0.42 um apart, past lvtn.3b (0.415 um), so a long camouflaged device needs no empty column beside a long plain one; gates of one column do.
 
-`fingers = N` draws N devices of the given width and length side by side from the first column, each as many columns wide as its length needs, with source and drain alternating so that neighbouring fingers share a contact stack. An odd count ends on the drain, an even count on the source at both ends. Each finger has its own gate contact; an n and a p finger on one centre with one gate net share it, and the router joins the fingers' gates, sources and drains as any other terminals.
+`fingers = N` draws N devices of the given width and length side by side from the first column, each as many columns wide as its length needs, with source and drain alternating so that neighbouring fingers share a contact stack. An odd count has the source at one end and the drain at the other; an even count has the source at both ends. Each finger has its own gate contact; an n and a p finger on one centre with one gate net share it, and the router joins the fingers' gates, sources and drains as any other terminals.
 
 Neighbours of unequal width need the wider diffusion to reach poly.7 beyond its gate while keeping poly.4 from the narrower gate. Gates of one column at 0.46 um never leave that room; long gates may: two 0.5 um gates centred 0.92 um apart leave 0.345 um.
 
