@@ -104,6 +104,44 @@ Coord pad_step()
     return std::max<Coord>(0, tech().rule("poly_spacing") - (tech().site_width - pad_width));
 }
 
+// one band over the row's gates of class vth, enclosing them and clearing the row's other gates and the other row
+void check_band(const Cell& cell, const Rect& band, Row row, const std::string& vth, const std::string& enclosure,
+                const std::string& fet_spacing)
+{
+    for (const Channel& channel : cell.channels) {
+        INFO(channel.device->name << " finger " << channel.device->finger);
+        if (channel.device->row != row) {
+            CHECK(gap(band, channel.rect) > 0);
+            continue;
+        }
+        if (channel.device->vth == vth) {
+            CHECK(contains(band, grown(channel.rect, tech().rule(enclosure))));
+            continue;
+        }
+        CHECK(gap(band, channel.rect) >= tech().rule(enclosure));
+        for (const Channel& other : cell.channels)
+            if (other.device->vth == vth)
+                CHECK(gap(other.rect, channel.rect) >= tech().rule(fet_spacing));
+    }
+}
+
+// LVTN on the template's band over the camo gates, in the lvt personality only
+void check_lvtn(const Cell& cell, const Stick& stick)
+{
+    for (const Personality& personality : stick.personalities) {
+        INFO(personality.name);
+        const std::vector<Rect> lvtn = hints_of(threshold_hints(cell, personality), "LVTN");
+        if (personality.camo != "lvt") {
+            CHECK(lvtn.empty());
+            continue;
+        }
+        REQUIRE(lvtn.size() == 1);
+        CHECK(lvtn.front().y1 == tech().lvtn.bottom);
+        CHECK(lvtn.front().y2 == tech().lvtn.top);
+        check_band(cell, lvtn.front(), Row::n, "camo", "lvtn_gate_enclosure", "lvtn_fet_spacing_source_drain");
+    }
+}
+
 }  // namespace
 
 // geometry
@@ -316,26 +354,7 @@ TEST_CASE("a tap cell swaps the NSDM and PSDM bands", "[placer]")
 TEST_CASE("LVTN covers the camo devices only in the personality whose camo class is lvt", "[placer]")
 {
     const Placed placed(cases + "camo-pair.stick");
-
-    for (const Personality& personality : placed.stick.personalities) {
-        INFO(personality.name);
-        const std::vector<Rect> lvtn = hints_of(threshold_hints(placed.cell, personality), "LVTN");
-        if (personality.camo != "lvt") {
-            CHECK(lvtn.empty());
-            continue;
-        }
-
-        REQUIRE(lvtn.size() == 1);
-        CHECK(lvtn.front().y1 == tech().lvtn.bottom);
-        CHECK(lvtn.front().y2 == tech().lvtn.top);
-        for (const Channel& channel : placed.cell.channels) {
-            INFO(channel.device->name);
-            if (channel.device->vth == "camo")
-                CHECK(contains(lvtn.front(), grown(channel.rect, tech().rule("lvtn_gate_enclosure"))));
-            else
-                CHECK(gap(lvtn.front(), channel.rect) > 0);
-        }
-    }
+    check_lvtn(placed.cell, placed.stick);
 }
 
 TEST_CASE("the filler carries no implant hints", "[placer]")
@@ -461,29 +480,6 @@ TEST_CASE("a long gate's contact stands on its centre, on a track with li1 enclo
     CHECK(on_tracks == 4);
 }
 
-namespace {
-
-// one band over the row's gates of class vth, enclosing them and clearing the row's other gates
-void check_band(const Cell& cell, const Rect& band, Row row, const std::string& vth, const std::string& enclosure,
-                const std::string& fet_spacing)
-{
-    for (const Channel& channel : cell.channels) {
-        if (channel.device->row != row)
-            continue;
-        INFO(channel.device->name << " finger " << channel.device->finger);
-        if (channel.device->vth == vth) {
-            CHECK(contains(band, grown(channel.rect, tech().rule(enclosure))));
-            continue;
-        }
-        CHECK(gap(band, channel.rect) >= tech().rule(enclosure));
-        for (const Channel& other : cell.channels)
-            if (other.device->vth == vth)
-                CHECK(gap(other.rect, channel.rect) >= tech().rule(fet_spacing));
-    }
-}
-
-}  // namespace
-
 TEST_CASE("HVTP covers long high-Vth gates by hvtp.3 and clears the gate beside them", "[placer]")
 {
     const Placed placed(cases + "long-devices.stick");
@@ -496,17 +492,7 @@ TEST_CASE("HVTP covers long high-Vth gates by hvtp.3 and clears the gate beside 
 TEST_CASE("LVTN covers long folded camo gates by lvtn.4b and keeps lvtn.3b from the plain gate beside them", "[placer]")
 {
     const Placed placed("tests/cases/router/long_folded_camo.stick");
-
-    for (const Personality& personality : placed.stick.personalities) {
-        INFO(personality.name);
-        const std::vector<Rect> lvtn = hints_of(threshold_hints(placed.cell, personality), "LVTN");
-        if (personality.camo != "lvt") {
-            CHECK(lvtn.empty());
-            continue;
-        }
-        REQUIRE(lvtn.size() == 1);
-        check_band(placed.cell, lvtn.front(), Row::n, "camo", "lvtn_gate_enclosure", "lvtn_fet_spacing_source_drain");
-    }
+    check_lvtn(placed.cell, placed.stick);
 }
 
 TEST_CASE("fingers share diffusion with source and drain alternating, and the router joins them", "[placer]")
