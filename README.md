@@ -73,7 +73,7 @@ The template (`tech/template.toml`) fixes the row height and its horizontal trac
 
 ## Using the library in a block
 
-A block flow reads the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), `lef/pavise_site.lef` and the cells' LEF in `lef/`. Its timing comes from `lib/pavise__tt_025C_1v80.lib`, `lib/pavise__ss_100C_1v60.lib` and `lib/pavise__ff_n40C_1v95.lib`, which hold every logic cell. The camouflaged pair's arcs and leakage states carry their input vector as `when`, and its inputs have setup and hold against CLK rising for a falling input only. Rows are made of pavise_site, 0.46 um by 5.10 um, with every other row flipped. A signal pin is the li1 of its net, with one node on which a via to met1 lands clear of the cell's met1, which the LEF writes as obstruction (`doc/generator.md`, "Pin landings").
+A block flow reads the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), `lef/pavise_site.lef` and the cells' LEF in `lef/`. Its timing comes from `lib/pavise__tt_025C_1v80.lib`, `lib/pavise__ss_100C_1v60.lib` and `lib/pavise__ff_n40C_1v95.lib`, which hold every logic cell. The camouflaged pair's arcs and leakage states carry their input vector as `when`, and its inputs have setup and hold against CLK rising for a falling input only. The clock gate's hold of a falling GATE bounds GCLK's level, not its delay (`doc/characterisation.md`, "Tables"). Rows are made of pavise_site, 0.46 um by 5.10 um, with every other row flipped. A signal pin is the li1 of its net, with one node on which a via to met1 lands clear of the cell's met1, which the LEF writes as obstruction (`doc/generator.md`, "Pin landings").
 
 The keyed match block (`doc/block.md`) is the library's first user, with its own flow configuration and platform in `block/`.
 
