@@ -25,7 +25,7 @@ Input slews are 0.01, 0.05, 0.15, 0.5 and 1.5 ns, measured from 20% to 80% as in
 | pavise_clock_gate_4 | 0.0005, 0.004, 0.015, 0.06, 0.2 |
 | pavise_camo_and2_1, pavise_camo_or2_1 | 0.0005, 0.002, 0.006, 0.02, 0.08 |
 
-A setup passes when the new level reaches the output no more than 10% later than with the data 3 ns ahead, as in the kit. A hold passes when the output stays within a tenth of the supply of its old level, and for the clock gate when GCLK also keeps its latched level. For a falling GATE of the clock gate this bounds GCLK's level, not its delay, so the hold lies at the latch's decision point, and a GATE that falls near it gives a GCLK edge later than the tables' CLK to GCLK delay. The kit's clock gates take setup and hold at a 10% delay degradation instead. The leakage runs last 2 ms because the node between two series devices that are both off settles through leakage alone, with time steps of up to 10 us once the state is set. A scratch run of 30 ns, not kept, gave about 1.3 nW for a stored state of the latch where the 2 ms run gives 32 pW.
+A setup passes when the new level reaches the output no more than 10% later than with the data 3 ns ahead, as in the kit. A hold passes when the output stays within a tenth of the supply of its old level, and for the clock gate when GCLK also keeps its latched level. For a falling GATE of the clock gate this bounds GCLK's level, not its delay, so the hold lies at the latch's decision point, and a GATE that falls near it gives a GCLK edge later than the tables' CLK to GCLK delay. The kit's clock gates take their hold by the setup's delay rule instead. The leakage runs last 2 ms because the node between two series devices that are both off settles through leakage alone, with time steps of up to 10 us once the state is set. A scratch run of 30 ns, not kept, gave about 1.3 nW for a stored state of the latch where the 2 ms run gives 32 pW.
 
 ## Arcs
 
